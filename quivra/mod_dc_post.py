@@ -1,0 +1,72 @@
+"""Figures of the whole-modulator dc run: mean error, start-up time and power."""
+
+import os
+import sys
+
+import numpy as np
+
+from quivra import bitstream, power, startup, wrdata
+
+CLOCKS = 256
+EXPECTED_MEAN = 0.25
+COMMON_MODE_BAND = 0.05
+SUPPLIES = ["vdda_s", "vddd_s", "vrefp_s", "vrefn_s", "vcm_s"]
+
+
+def column(data, name):
+    for key in data:
+        if key.lower() == name.lower():
+            return data[key]
+    raise KeyError(f"no column {name} in the record")
+
+
+def figures(path, vdd, vcm):
+    data = wrdata.read(path)
+    time = column(data, "time")
+    clock = column(data, "v(clk)")
+
+    release = bitstream.crossings(time, column(data, "v(rst_n)"), vdd / 2, True)
+    if release.size != 1:
+        raise ValueError("reset must be released exactly once")
+
+    edges, bits = bitstream.sample_bits(time, clock, column(data, "v(dout)"), vdd, after=release[0])
+    if edges.size < CLOCKS:
+        raise ValueError(f"only {edges.size} decisions after reset, {CLOCKS} needed")
+    edges, bits = edges[:CLOCKS], bits[:CLOCKS]
+
+    common_modes = []
+    for stage in ("v1", "v2"):
+        plus = np.interp(edges, time, column(data, f"v(xdut.{stage}p)"))
+        minus = np.interp(edges, time, column(data, f"v(xdut.{stage}n)"))
+        common_modes.append((plus + minus) / 2)
+
+    # sources report current into their positive node, so delivered power is -v*i
+    pairs = [(column(data, f"v({name})"), -column(data, f"i(v{name[:-2]})")) for name in SUPPLIES]
+    period = float(np.median(np.diff(edges)))
+    watts = power.average_power(time, pairs, edges[0] - period / 2, edges[-1] + period / 2)
+
+    return {
+        "mean_error_pct": bitstream.mean_error_pct(bits, EXPECTED_MEAN),
+        "bitstream_mean": bitstream.mean(bits),
+        "triangular_mean": bitstream.triangular_mean(bits),
+        "startup_us": startup.startup_time(edges, bits, common_modes, vcm, COMMON_MODE_BAND, 0.0) * 1e6,
+        "power_mw": watts * 1e3,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    try:
+        results = figures(os.path.join(folder, "mod_dc.txt"), vdd, vcm)
+    except (ValueError, KeyError) as error:
+        print(f"mod_dc: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

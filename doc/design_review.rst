@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by hand calculation and behavioural loop runs only. The table keeps each finding, the fix taken into the design and what covers it in this project. Cases R13 to R15 came from a second reading of the plan and the specification, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Switches at mid-supply stall at ss_cold (an nfet_01v8 near 0.9 V is almost off), so settling, the dc row and start-up fail there.
+     - Summing nodes and top plates at vcmi (about 0.4 V) with plain nfets, pfet_01v8_lvt input pairs, lvt transmission gates on the signal-range nodes, a resistance budget for every settling-path switch.
+     - The switch Ron sweep at ss_cold and ss_hot (``make ron``, recorded in the Ron sweep run), int1_settle and mod_dc at every corner in sign-off.
+   * - R2
+     - high
+     - The vrefp switch at 1.15 V needs a very wide pfet_01v8 to reach 200 ohm at ss_cold.
+     - pfet_01v8_lvt for vrefp and nfet_01v8 for vrefn, at most 150 ohm each at ss_cold.
+     - The switch Ron sweep at both levels, int1_settle at ss_cold from the plate at the opposite reference.
+   * - R3
+     - high
+     - At ff_hot the boosted gate reaches about 2.8 V, and devices other than the main switch see it against a grounded body.
+     - Every nfet on the boosted node in its own isolated well with its body on a node within vdd, pfet wells on the boost capacitor's top plate, MIM boost capacitor, boost at most 0.85 vdd.
+     - The sampler bench's stress_ratio over every device and terminal pair, plates driven to the opposite reference in phase 2, at every corner.
+   * - R4
+     - high
+     - The first OTA misses 9 ns at ss_hot once the input pair's capacitance lowers the feedback factor to 0.52 to 0.57.
+     - Loop crossover of at least 140 MHz at ss_hot with the real feedback factor, slew of at least 250 V/us.
+     - ota1_loop prints the crossover, int1_settle at ss_hot and ss_cold.
+   * - R5
+     - medium
+     - A second stage biased from a first-stage common mode tied to vcm is off at ss_cold and ten times nominal at ff_hot.
+     - The first-stage CMFB reference comes from a replica of the second-stage device carrying the mode-scaled current.
+     - ota1_loop and ota2_loop print the second-stage current against nominal, at ss_cold and ff_hot in both modes.
+   * - R6
+     - medium
+     - An AC bench of the phase-2 configuration reads gain and margins at an operating point the circuit never has.
+     - Two-step loop benches (clocked transient, then AC with floating nodes held at their settled voltages), operating point within 5 mV.
+     - ota1_loop and ota2_loop print the operating-point match, a transient step cross-check of phase margin.
+   * - R7
+     - medium
+     - A dc input cannot tell a correct resonator from a reversed one or one enabled in the wrong mode.
+     - An integrator bench measures a1, b1 and g with their signs in each mode and feeds the model.
+     - Not built yet: the model bench and the fault that reverses Cg (both on the pending list).
+   * - R8
+     - medium
+     - The narrow-mode margin counted thermal noise alone, and an unbudgeted sampler HD3 costs the stretch row.
+     - Cs1 = 3 pF, Ci1 = 6 pF, in-band thermal noise at most 0.9e-10 V^2, sampler HD3 below -90 dBc at -4 dBFS.
+     - The sampler bench's sfdr_db, then the model's sndr_narrow with .noise estimates (model not built yet).
+   * - R9
+     - medium
+     - A 20 mV comparator hysteresis costs most of the wide mode's SNDR margin.
+     - Hysteresis at most 10 mV total width at ss_cold and 44.8 MHz, 10 mV offset budget applied in the model.
+     - The comparator bench's hysteresis_mv, recorded at ss_cold in the comparator run.
+   * - R10
+     - medium
+     - The control logic at transistor level makes a whole-modulator sign-off take about 45 minutes.
+     - The control logic runs event-driven through d_cosim, with kit buffer cells on its outputs, and the mod_dc span is fixed.
+     - The CPU time of mod_dc at ss_cold in narrow mode and the sign-off's wall time, in the README (control logic not built yet).
+   * - R11
+     - low
+     - Clear shorting Ci1 made the first OTA a follower with about 40 degrees of margin.
+     - Clear opens the phase-2 transfer switches and shorts the differential halves, so each OTA keeps its integrating feedback.
+     - The startup row of mod_dc at every corner.
+   * - R12
+     - low
+     - A mode change reached the bias and resonator before clear and ready moved.
+     - Bias select and resonator enable follow the synchronised mode and change only while clear is asserted.
+     - Not built yet: quivra_control and its bench (pending).
+   * - R13
+     - high
+     - The drawn sampler has no configuration of kind analog, so a layout that swaps capacitor units or couples the boosted gate to a plate would pass every row.
+     - A second configuration of kind analog for quivra_sampler, with DRC, LVS and the sampler rows on the extracted netlist.
+     - Not built yet: the sampler's layout and its configuration (pending).
+   * - R14
+     - medium
+     - The loop benches measured phase margin in phase 2 only, while phase 1 has a higher feedback factor and a lighter load, so a lower margin.
+     - Both loop benches run the phase-1 and phase-2 configurations with the loads connected in each and report the lower margins.
+     - ota1_loop and ota2_loop.
+   * - R15
+     - medium
+     - With no defined phase for the output register, a clock tree delay of 0.5 ns lets fast decisions be captured one clock early.
+     - Phase 2 starts on the falling clock, the decision is taken on that edge, and the logic's input constraint uses the comparator's simulated minimum and maximum delays.
+     - mod_dc samples the decision on the falling clock; the comparator bench prints the minimum and maximum delays. The register and its constraint come with quivra_control (pending).

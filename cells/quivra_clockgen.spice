@@ -2,126 +2,126 @@
 
 * clock input
 xn_clk_b clk_b clk vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ one gate load on the bench clock
-xp_clk_b clk_b clk vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xp_clk_b clk_b clk vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 xn_clk_buf clk_buf clk_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives one nor input
-xp_clk_buf clk_buf clk_b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xp_clk_buf clk_buf clk_b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 
 * non-overlap core
 * each nor waits for the other side's delayed phase at its output pin, so ph1d is off before ph2 rises and ph2d before ph1
 xn_n1a n1 clk_b vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the phase 1 predrivers and delay line
-xn_n1b n1 ph2d vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xn_n1b n1 ph2d vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the other input
 xp_n1a n1_mid clk_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ series pfets, twice the inverter width
-xp_n1b n1 ph2d n1_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_n1b n1 ph2d n1_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ as the other input
 xn_n2a n2 clk_buf vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the phase 2 predrivers and delay line
-xn_n2b n2 ph1d vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xn_n2b n2 ph1d vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the other input
 xp_n2a n2_mid clk_buf vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ series pfets, twice the inverter width
-xp_n2b n2 ph1d n2_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_n2b n2 ph1d n2_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ as the other input
 
 * ph1 and ph1_b
 xn_n1_b n1_b n1 vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fanout 4 into the drivers
-xp_n1_b n1_b n1 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
+xp_n1_b n1_b n1 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1 $ pfet about 3x for equal edges
 xn_n1_buf n1_buf n1_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ predriver for the complement
-xp_n1_buf n1_buf n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_n1_buf n1_buf n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_ph1 ph1 n1_b vssd vssd sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 300 fF under 250 ps at ss_cold
-xp_ph1 ph1 n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xp_ph1 ph1 n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ pfet about 3x for equal edges
 xn_ph1_b ph1_b n1_buf vssd vssd sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 300 fF under 250 ps at ss_cold
-xp_ph1_b ph1_b n1_buf vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xp_ph1_b ph1_b n1_buf vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ pfet about 3x for equal edges
 
 * ph1d falling-edge delay
-xn_n1_delay1 n1_delay1 n1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph1d delay
-xp_n1_delay1 n1_delay1 n1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph1d delay
-xn_n1_delay2 n1_delay2 n1_delay1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph1d delay
-xp_n1_delay2 n1_delay2 n1_delay1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph1d delay
+xn_n1_delay1 n1_delay1 n1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph1d delay
+xp_n1_delay1 n1_delay1 n1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.28 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph1d delay
+xn_n1_delay2 n1_delay2 n1_delay1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph1d delay
+xp_n1_delay2 n1_delay2 n1_delay1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.28 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph1d delay
 xn_q1da q1d n1 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ rises with n1, falls after the delay line
-xn_q1db q1d n1_delay2 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xn_q1db q1d n1_delay2 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the other input
 xp_q1da q1d_mid n1 vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ series pfets, twice the inverter width
-xp_q1db q1d n1_delay2 q1d_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xp_q1db q1d n1_delay2 q1d_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as the other input
 xn_ph1d ph1d q1d vssd vssd sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 300 fF under 250 ps at ss_cold
-xp_ph1d ph1d q1d vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xp_ph1d ph1d q1d vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ pfet about 3x for equal edges
 xn_q1d_b q1d_b q1d vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ predriver for the complement
-xp_q1d_b q1d_b q1d vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_q1d_b q1d_b q1d vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_ph1d_b ph1d_b q1d_b vssd vssd sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 300 fF under 250 ps at ss_cold
-xp_ph1d_b ph1d_b q1d_b vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xp_ph1d_b ph1d_b q1d_b vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ pfet about 3x for equal edges
 
 * ph2 and ph2_b
 xn_n2_b n2_b n2 vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fanout 4 into the drivers
-xp_n2_b n2_b n2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
+xp_n2_b n2_b n2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1 $ pfet about 3x for equal edges
 xn_n2_buf n2_buf n2_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ predriver for the complement
-xp_n2_buf n2_buf n2_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_n2_buf n2_buf n2_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_ph2 ph2 n2_b vssd vssd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 200 fF under 250 ps at ss_cold
-xp_ph2 ph2 n2_b vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=1
+xp_ph2 ph2 n2_b vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 nf=1 $ pfet about 3x for equal edges
 xn_ph2_b ph2_b n2_buf vssd vssd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 200 fF under 250 ps at ss_cold
-xp_ph2_b ph2_b n2_buf vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=1
+xp_ph2_b ph2_b n2_buf vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 nf=1 $ pfet about 3x for equal edges
 
 * ph2d falling-edge delay
-xn_n2_delay1 n2_delay1 n2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph2d delay
-xp_n2_delay1 n2_delay1 n2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph2d delay
-xn_n2_delay2 n2_delay2 n2_delay1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph2d delay
-xp_n2_delay2 n2_delay2 n2_delay1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph2d delay
+xn_n2_delay1 n2_delay1 n2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph2d delay
+xp_n2_delay1 n2_delay1 n2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.28 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph2d delay
+xn_n2_delay2 n2_delay2 n2_delay1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the ph2d delay
+xp_n2_delay2 n2_delay2 n2_delay1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.28 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ long channel sets the ph2d delay
 xn_q2da q2d n2 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ rises with n2, falls after the delay line
-xn_q2db q2d n2_delay2 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xn_q2db q2d n2_delay2 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the other input
 xp_q2da q2d_mid n2 vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ series pfets, twice the inverter width
-xp_q2db q2d n2_delay2 q2d_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xp_q2db q2d n2_delay2 q2d_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as the other input
 xn_ph2d ph2d q2d vssd vssd sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 300 fF under 250 ps at ss_cold
-xp_ph2d ph2d q2d vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xp_ph2d ph2d q2d vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ pfet about 3x for equal edges
 xn_q2d_b q2d_b q2d vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ predriver for the complement
-xp_q2d_b q2d_b q2d vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_q2d_b q2d_b q2d vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_ph2d_b ph2d_b q2d_b vssd vssd sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 300 fF under 250 ps at ss_cold
-xp_ph2d_b ph2d_b q2d_b vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xp_ph2d_b ph2d_b q2d_b vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ pfet about 3x for equal edges
 
 * latch
 xn_latch latch n1_b vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 100 fF comparator clock
-xp_latch latch n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
+xp_latch latch n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1 $ pfet about 3x for equal edges
 
 * clear
 xn_clear clear clear_n vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives clr_b, the enable gate and the buffer
-xp_clear clear clear_n vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_clear clear clear_n vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_clear_n_buf clear_n_buf clear vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives clr and the ph2t gate
-xp_clear_n_buf clear_n_buf clear vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_clear_n_buf clear_n_buf clear vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_clr clr clear_n_buf vssd vssd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 200 fF under 250 ps at ss_cold
-xp_clr clr clear_n_buf vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=1
+xp_clr clr clear_n_buf vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 nf=1 $ pfet about 3x for equal edges
 xn_clr_b clr_b clear vssd vssd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 200 fF under 250 ps at ss_cold
-xp_clr_b clr_b clear vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=1
+xp_clr_b clr_b clear vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 nf=1 $ pfet about 3x for equal edges
 
 * ph2t gated by clear
 xn_q2ta q2t n2 q2t_mid vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ series nfets, twice the inverter width
-xn_q2tb q2t_mid clear_n_buf vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xn_q2tb q2t_mid clear_n_buf vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the other input
 xp_q2ta q2t n2 vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ same delay from n2 as the ph2 predriver
-xp_q2tb q2t clear_n_buf vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xp_q2tb q2t clear_n_buf vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the other input
 xn_ph2t ph2t q2t vssd vssd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 200 fF under 250 ps at ss_cold
-xp_ph2t ph2t q2t vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=1
+xp_ph2t ph2t q2t vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 nf=1 $ pfet about 3x for equal edges
 xn_q2t_b q2t_b q2t vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ predriver for the complement
-xp_q2t_b q2t_b q2t vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_q2t_b q2t_b q2t vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ pfet about 3x for equal edges
 xn_ph2t_b ph2t_b q2t_b vssd vssd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 200 fF under 250 ps at ss_cold
-xp_ph2t_b ph2t_b q2t_b vddd vddd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=1
+xp_ph2t_b ph2t_b q2t_b vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 nf=1 $ pfet about 3x for equal edges
 
 * resonator enable
 xn_mode_b mode_b mode vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ static input
-xp_mode_b mode_b mode vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xp_mode_b mode_b mode vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ pfet about 3x for equal edges
 xn_enablea enable mode_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ static, two gate loads
-xn_enableb enable clear vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xn_enableb enable clear vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as the other input
 xp_enablea enable_mid mode_b vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ series pfets, twice the inverter width
-xp_enableb enable clear enable_mid vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xp_enableb enable clear enable_mid vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the other input
 xn_enable_b enable_b enable vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ three gate loads
-xp_enable_b enable_b enable vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xp_enable_b enable_b enable vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 xn_gdis gdis enable vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
-xp_gdis gdis enable vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xp_gdis gdis enable vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 xn_gdis_b gdis_b enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
-xp_gdis_b gdis_b enable_b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xp_gdis_b gdis_b enable_b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 
 * resonator phases
-xn_gph1a gph1 n1_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates through series pfets
-xn_gph1b gph1 enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xp_gph1a gph1_mid n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ series pfets, twice the inverter width
-xp_gph1b gph1 enable_b gph1_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xn_gph1a gph1 n1_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 30 fF switch gates through series pfets
+xn_gph1b gph1 enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the other input
+xp_gph1a gph1_mid n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ series pfets, twice the inverter width
+xp_gph1b gph1 enable_b gph1_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as the other input
 xn_gph1_b gph1_b gph1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
-xp_gph1_b gph1_b gph1 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xn_gph2a gph2 q2t vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates through series pfets
-xn_gph2b gph2 enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xp_gph2a gph2_mid q2t vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ series pfets, twice the inverter width
-xp_gph2b gph2 enable_b gph2_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xp_gph1_b gph1_b gph1 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
+xn_gph2a gph2 q2t vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 30 fF switch gates through series pfets
+xn_gph2b gph2 enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the other input
+xp_gph2a gph2_mid q2t vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ series pfets, twice the inverter width
+xp_gph2b gph2 enable_b gph2_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as the other input
 xn_gph2_b gph2_b gph2 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
-xp_gph2_b gph2_b gph2 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xp_gph2_b gph2_b gph2 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 
 * wire load estimates
 cwire_ph1 ph1 vssd 20f $ wire load estimate

@@ -58,10 +58,10 @@ xint1 vinp vinn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 xint2 v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b BIAS2_PORTS vdda vssa vddd vssd quivra_integrator2
 
-* comparator input load in place of the comparator
-cloadp v2p 0 20f
-cloadn v2n 0 20f
-cdummy latch 0 20f
+* the real comparator loads v2, its decision goes to a dummy load since the bench drives d
+xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator
+cdcomp dcomp 0 30f
+cdcomp_b dcomp_b 0 30f
 
 .options method=gear
 .tran 0.02n {tstop}

@@ -9,7 +9,9 @@ vssd vssd 0 0
 vmode mode 0 {mode*vdd}
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2-1e-10} {period})
 rclk clk_source clk 50
-vclear clear_source 0 pwl(0 {vdd} {5.3*period} {vdd} {5.3*period+1e-10} 0 {9.3*period} 0 {9.3*period+1e-10} {vdd})
+* clear edges sit a quarter period after a rising clk. at 0.3 periods each edge ended an exact
+* number of 5 ps steps before the falling clk in narrow mode, and the run stopped there
+vclear clear_source 0 pwl(0 {vdd} {5.25*period} {vdd} {5.25*period+1e-10} 0 {9.25*period} 0 {9.25*period+1e-10} {vdd})
 rclear clear_source clear_n 50
 
 xclockgen clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b

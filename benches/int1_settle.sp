@@ -36,7 +36,8 @@ rvinn vinn_s vinn 100
 * clock, clear for ten clocks, wide mode
 vclk clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {tclk / 2 - 100p} {tclk})
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 {tstart + 10 * tclk} 0 {tstart + 10 * tclk + 100p} {vdd})
+* released off the clock edges, which can stop the run
+vrst rst_s 0 pwl(0 0 {tstart + 10 * tclk + 0.37n} 0 {tstart + 10 * tclk + 0.47n} {vdd})
 rrst rst_s clear_n 50
 vmode mode_s 0 {vdd}
 rmode mode_s mode 50
@@ -51,12 +52,12 @@ rdb db_s d_b 50
 
 xclock clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
 + gph1 gph1_b gph2 gph2_b gdis gdis_b latch vddd vssd quivra_clockgen
-xbias iref mode vcmi BIAS_PORTS vdda vssa quivra_bias
+xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
 xint1 vinp vinn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
-+ gph1 gph1_b gph2 gph2_b gdis gdis_b BIAS1_PORTS vdda vssa vddd vssd quivra_integrator1
++ gph1 gph1_b gph2 gph2_b gdis gdis_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa vddd vssd quivra_integrator1
 xint2 v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b BIAS2_PORTS vdda vssa vddd vssd quivra_integrator2
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa vddd vssd quivra_integrator2
 
 * the real comparator loads v2, its decision goes to a dummy load since the bench drives d
 xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator

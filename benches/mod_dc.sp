@@ -5,9 +5,11 @@ quivra mod_dc: whole modulator from power-up, dc input at a quarter of full scal
 .include cells/quivra_modulator.spice
 
 .param tramp = 1u
-.param tclear = 2u
 .param fclk = {25.6meg + mode * 19.2meg}
 .param tclk = {1 / fclk}
+* clear is released just after a falling clk edge, under 1 us after the ramp
+* an edge on a clock edge, or a whole number of maximum steps before one, can stop the run
+.param tclear = {tramp + (24 + mode * 19 + 0.5) * tclk + 0.37n}
 .param tstop = {tclear + 257 * tclk}
 .param vin = 0.125
 
@@ -51,8 +53,8 @@ rmode mode_s mode 50
 xdut vinp vinn vrefp vrefn vcm iref clk mode rst_n dout ready vdda vssa vddd vssd quivra_modulator
 cdout dout 0 50f
 
-.options method=gear
-.tran 0.2n {tstop}
+.options method=gear klu
+.tran 0.5n {tstop}
 .save v(clk) v(rst_n) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(vdda_s) v(vddd_s) v(vrefp_s) v(vrefn_s) v(vcm_s)
 + i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)

@@ -26,8 +26,10 @@ xcin4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xota sump sumn v1p v1n vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa quivra_ota1
 
 * clear
-* clear shorts the halves and leaves the transfer switches open, so the ota keeps its feedback
-xclrsum sump clr sumn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clear ties both summing nodes to vcmi and leaves the transfer switches open, so the ota keeps its feedback
+* and its inputs have a defined common mode while the outputs are shorted
+xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclroutn v1p clr v1n vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclroutp v1p clr_b v1n vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -34,7 +34,8 @@ xcin2 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xota sump sumn v2p v2n vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_ota2
 
 * clear
-xclrsum sump clr sumn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclroutn v2p clr v2n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclroutp v2p clr_b v2n vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

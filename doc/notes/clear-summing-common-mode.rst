@@ -12,3 +12,7 @@ Each clear switch now ties its summing node to vcmi instead. The two nodes are s
 to each other through vcmi, the transfer switches stay open and each OTA keeps its
 integrating feedback, so the arrangement of clear is otherwise unchanged. The same change is
 made in the second integrator.
+
+With the change, the first integrator's output common mode is 0.85 V in wide mode and 0.90 V
+in narrow mode at the first clock after clear (build/run_main/mod_dc_clr1 and mod_dc_clr0, tt),
+the same values it holds for the rest of the run.

@@ -40,7 +40,7 @@ vclk clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {tclk / 2 - 100p} {tclk})
 rclk clk_s clk 50
 vclear clear_s 0 {vdd}
 rclear clear_s clear_n 50
-vmode mode_s 0 {mode * vdd}
+vmode mode_s 0 {vdd}
 rmode mode_s mode 50
 
 * decision high for the negative half of the input, so each plate goes to the reference opposite its input

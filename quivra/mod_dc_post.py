@@ -45,13 +45,21 @@ def figures(path, vdd, vcm):
     period = float(np.median(np.diff(edges)))
     watts = power.average_power(time, pairs, edges[0] - period / 2, edges[-1] + period / 2)
 
-    return {
+    results = {
         "mean_error_pct": bitstream.mean_error_pct(bits, EXPECTED_MEAN),
         "bitstream_mean": bitstream.mean(bits),
         "triangular_mean": bitstream.triangular_mean(bits),
-        "startup_us": startup.startup_time(edges, bits, common_modes, vcm, COMMON_MODE_BAND, 0.0) * 1e6,
         "power_mw": watts * 1e3,
+        "v1_common_mode_v": float(np.mean(common_modes[0][-CLOCKS // 4:])),
+        "v2_common_mode_v": float(np.mean(common_modes[1][-CLOCKS // 4:])),
     }
+
+    # a start-up that never completes leaves startup_us unprinted, so its row fails as not measured
+    try:
+        results["startup_us"] = startup.startup_time(edges, bits, common_modes, vcm, COMMON_MODE_BAND, 0.0) * 1e6
+    except startup.StartupError as error:
+        print(f"mod_dc: no start-up time: {error}", file=sys.stderr)
+    return results
 
 
 def main():

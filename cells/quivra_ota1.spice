@@ -1,0 +1,84 @@
+* quivra first ota, two-stage miller
+.subckt quivra_ota1 inp inn outp outn vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa
+
+* tail and input pair
+xtail tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=165 l=1 nf=1 ad=47.85 as=47.85 pd=330.6 ps=330.6 $ 300 ua wide, 150 ua narrow, from an 8 ua diode
+xinp o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ l = 1 um for flicker noise, gate capacitance sets beta near 0.57
+xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
+
+* first-stage loads, fixed part and common-mode part
+xldfp o1p vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 150 ua per side at gm/id 12, 60 % fixed
+xldfn o1n vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* second stage
+* the replica is 1.45 um wide and sits in another model bin, which gives about 1.4 times the current per width,
+* so the width is set by simulation to the 500 ua that the pfet loads carry at their bias
+xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=57 l=0.5 nf=1 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 500 ua at vcm, matches the pfet loads
+xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=57 l=0.5 nf=1 ad=16.53 as=16.53 pd=114.58 ps=114.58
+xpfp outp vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=1 nf=1 ad=48.14 as=48.14 pd=332.6 ps=332.6 $ 60 % of the replica-scaled current at the bias diode density
+xpfn outn vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=1 nf=1 ad=48.14 as=48.14 pd=332.6 ps=332.6
+xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ the other 40 %, short for a light cmfb node
+xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* miller compensation with nulling resistor
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=1
+xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=1
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* first-stage cmfb, level from the second-stage replica
+xcs1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcr1p r1pa r1pb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcr1n r1na r1nb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xs1pa1n r1pa ph1 vb1_rep vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pa1p r1pa ph1_b vb1_rep vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pb1n r1pb ph1 vb1_load vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pb1p r1pb ph1_b vb1_load vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1na1n r1na ph1 vb1_rep vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1na1p r1na ph1_b vb1_rep vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1nb1n r1nb ph1 vb1_load vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1nb1p r1nb ph1_b vb1_load vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pa2n r1pa ph2 o1p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pa2p r1pa ph2_b o1p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pb2n r1pb ph2 cm1 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pb2p r1pb ph2_b cm1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1na2n r1na ph2 o1n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1na2p r1na ph2_b o1n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1nb2n r1nb ph2 cm1 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1nb2p r1nb ph2_b cm1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the gate resistor keeps refresh kicks off the load gates and is where the loop bench injects
+xrb1 cm1 cg1 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
+
+* second-stage cmfb around vcm
+xcs2p outp cm2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcs2n outn cm2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcr2p r2pa r2pb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcr2n r2na r2nb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xs2pa1n r2pa ph1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pa1p r2pa ph1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2pb1n r2pb ph1 vb1_pload vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb1p r2pb ph1_b vb1_pload vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2na1n r2na ph1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na1p r2na ph1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2nb1n r2nb ph1 vb1_pload vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2nb1p r2nb ph1_b vb1_pload vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2pa2n r2pa ph2 outp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pa2p r2pa ph2_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2pb2n r2pb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb2p r2pb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2na2n r2na ph2 outn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na2p r2na ph2_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2nb2n r2nb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2nb2p r2nb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
+
+* wire load estimates
+cwire_o1p o1p vssa 10f
+cwire_o1n o1n vssa 10f
+cwire_cm1 cm1 vssa 3f
+cwire_cm2 cm2 vssa 3f
+cwire_tail tail vssa 10f
+.ends quivra_ota1

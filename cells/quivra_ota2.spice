@@ -1,0 +1,83 @@
+* quivra second ota, two-stage miller
+.subckt quivra_ota2 inp inn outp outn vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa
+
+* tail and input pair
+xtail tail vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=38 l=1 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 70 ua from an 8 ua diode
+xinp o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitance sets beta near 0.57 with cs2 and ci2
+xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* first-stage loads, fixed part and common-mode part
+xldfp o1p vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 35 ua per side at gm/id 12, 60 % fixed
+xldfn o1n vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+
+* second stage
+* width set by simulation against the pfet loads, as in the first ota
+xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=13.8 l=0.5 nf=1 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ 129 ua at vcm, matches the pfet loads
+xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=13.8 l=0.5 nf=1 ad=4.002 as=4.002 pd=28.18 ps=28.18
+xpfp outp vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=39 l=1 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ 60 % of the replica-scaled current at the bias diode density
+xpfn outn vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=39 l=1 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58
+xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ the other 40 %, short for a light cmfb node
+xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* miller compensation with nulling resistor
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=4
+xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=4
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* first-stage cmfb, level from the second-stage replica
+xcs1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcr1p r1pa r1pb sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcr1n r1na r1nb sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xs1pa1n r1pa ph1 vb2_rep vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pa1p r1pa ph1_b vb2_rep vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pb1n r1pb ph1 vb2_load vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pb1p r1pb ph1_b vb2_load vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1na1n r1na ph1 vb2_rep vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1na1p r1na ph1_b vb2_rep vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1nb1n r1nb ph1 vb2_load vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1nb1p r1nb ph1_b vb2_load vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pa2n r1pa ph2 o1p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pa2p r1pa ph2_b o1p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pb2n r1pb ph2 cm1 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pb2p r1pb ph2_b cm1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1na2n r1na ph2 o1n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1na2p r1na ph2_b o1n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1nb2n r1nb ph2 cm1 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1nb2p r1nb ph2_b cm1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the gate resistor keeps refresh kicks off the load gates and is where the loop bench injects
+xrb1 cm1 cg1 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
+
+* second-stage cmfb around vcm
+xcs2p outp cm2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs2n outn cm2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr2p r2pa r2pb sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcr2n r2na r2nb sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xs2pa1n r2pa ph1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pa1p r2pa ph1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2pb1n r2pb ph1 vb2_pload vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb1p r2pb ph1_b vb2_pload vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2na1n r2na ph1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na1p r2na ph1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2nb1n r2nb ph1 vb2_pload vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2nb1p r2nb ph1_b vb2_pload vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2pa2n r2pa ph2 outp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pa2p r2pa ph2_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2pb2n r2pb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb2p r2pb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2na2n r2na ph2 outn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na2p r2na ph2_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2nb2n r2nb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2nb2p r2nb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
+
+* wire load estimates
+cwire_o1p o1p vssa 5f
+cwire_o1n o1n vssa 5f
+cwire_cm1 cm1 vssa 2f
+cwire_cm2 cm2 vssa 2f
+cwire_tail tail vssa 5f
+.ends quivra_ota2

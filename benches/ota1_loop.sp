@@ -191,7 +191,7 @@ let gon = mode_on*supply
 let goff = supply - gon
 set gon = $&gon
 set goff = $&goff
-let i2_nominal = 250u + 250u*mode_on
+let i2_nominal = 275u + 275u*mode_on
 
 * settled values at the end of the last ph2 and ph1
 let k2 = floor(((ncyc - 1)*tc + tc/2 - 0.6n)/tstep)

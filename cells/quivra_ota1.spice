@@ -14,9 +14,9 @@ xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd
 
 * second stage
 * the replica is 1.45 um wide and sits in another model bin, which gives about 1.4 times the current per width,
-* so the width is set by simulation to the 500 ua that the pfet loads carry at their bias
-xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=57 l=0.5 nf=1 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 500 ua at vcm, matches the pfet loads
-xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=57 l=0.5 nf=1 ad=16.53 as=16.53 pd=114.58 ps=114.58
+* so the width is set by the whole-modulator runs to put the output common mode at vcm in both modes
+xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ about 550 ua wide, balances the pfet loads in the loop
+xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xpfp outp vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=1 nf=1 ad=48.14 as=48.14 pd=332.6 ps=332.6 $ 60 % of the replica-scaled current at the bias diode density
 xpfn outn vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=1 nf=1 ad=48.14 as=48.14 pd=332.6 ps=332.6
 xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ the other 40 %, short for a light cmfb node

@@ -33,26 +33,16 @@ vph2b ph2b_s 0 dc 0 pulse(0 {vdd} {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {
 rph2b ph2b_s ph2_b 50
 
 * resonator phases, idle in narrow mode
-* a pulse source whose two levels are equal stalled the first time step, so narrow mode gets plain levels
-.if (mode > 0.5)
-vgph1 gph1_s 0 dc 0 pulse(0 {mode*vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+* derived from the main phases and scaled by mode, because a pulse source whose two levels are
+* equal stalled the first time step in narrow mode. they follow the phases in the ac runs too
+bgph1 gph1_s 0 v = {mode} * v(ph1_s)
 rgph1 gph1_s gph1 50
-vgph1b gph1b_s 0 dc {vdd} pulse({vdd} {vdd-mode*vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+bgph1b gph1b_s 0 v = {vdd} - {mode} * ({vdd} - v(ph1b_s))
 rgph1b gph1b_s gph1_b 50
-vgph2 gph2_s 0 dc {mode*vdd} pulse({mode*vdd} 0 {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
+bgph2 gph2_s 0 v = {mode} * v(ph2_s)
 rgph2 gph2_s gph2 50
-vgph2b gph2b_s 0 dc {vdd-mode*vdd} pulse({vdd-mode*vdd} {vdd} {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
+bgph2b gph2b_s 0 v = {vdd} - {mode} * ({vdd} - v(ph2b_s))
 rgph2b gph2b_s gph2_b 50
-.else
-vgph1 gph1_s 0 0
-rgph1 gph1_s gph1 50
-vgph1b gph1b_s 0 {vdd}
-rgph1b gph1b_s gph1_b 50
-vgph2 gph2_s 0 0
-rgph2 gph2_s gph2 50
-vgph2b gph2b_s 0 {vdd}
-rgph2b gph2b_s gph2_b 50
-.endif
 vgdis gdis_s 0 {vdd-mode*vdd}
 rgdis gdis_s gdis 50
 vclr clr_s 0 0
@@ -140,18 +130,18 @@ cwire_plate2n plate2n vssa 10f
 
 * holds for the floating nodes, 1 gh to a source that the control block sets to the settled value
 * each source starts near the typical settled level, and the node moves freely during the transient
-* the 10 kohm in series keeps ngspice's hspice mode from stalling at the first time step
+* the 100 kohm in series keeps ngspice's hspice mode from stalling at the first time step
 lhsump sump hsumpr 1g
-rhsump hsumpr hsump 10k
+rhsump hsumpr hsump 100k
 vhsump hsump 0 dc 0.42
 lhsumn sumn hsumnr 1g
-rhsumn hsumnr hsumn 10k
+rhsumn hsumnr hsumn 100k
 vhsumn hsumn 0 dc 0.42
 lhcm1 xdut.cm1 hcm1r 1g
-rhcm1 hcm1r hcm1 10k
+rhcm1 hcm1r hcm1 100k
 vhcm1 hcm1 0 dc 0.74
 lhcm2 xdut.cm2 hcm2r 1g
-rhcm2 hcm2r hcm2 10k
+rhcm2 hcm2r hcm2 100k
 vhcm2 hcm2 0 dc 0.58
 
 * loop injection, zero at dc
@@ -177,7 +167,8 @@ ircopy 0 rcopy 1u
 set num_threads=1
 let ncyc = 40
 let tc = @vtclk[dc]
-let tstep = 10p
+* 47 ps keeps the clock edges off a whole number of maximum steps, where the run can stall
+let tstep = 47p
 let tstop = ncyc*tc
 let supply = @vvdda[dc]
 set vddv = $&supply
@@ -229,20 +220,12 @@ foreach phase 2 1
     alter vph1b dc = $vddv
     alter vph2 dc = $vddv
     alter vph2b dc = 0
-    alter vgph1 dc = 0
-    alter vgph1b dc = $vddv
-    alter vgph2 dc = $gon
-    alter vgph2b dc = $goff
     let held = settled2
   else
     alter vph1 dc = $vddv
     alter vph1b dc = 0
     alter vph2 dc = 0
     alter vph2b dc = $vddv
-    alter vgph1 dc = $gon
-    alter vgph1b dc = $goff
-    alter vgph2 dc = 0
-    alter vgph2b dc = $vddv
     let held = settled1
   end
   let hold0 = held[0]

@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - medium
      - An AC bench of the phase-2 configuration reads gain and margins at an operating point the circuit never has.
      - Two-step loop benches (clocked transient, then AC with floating nodes held at their settled voltages), operating point within 5 mV.
-     - ota1_loop and ota2_loop print the operating-point match, a transient step cross-check of phase margin.
+     - ota1_loop and ota2_loop print op_match_mv (1.5 mV at tt in wide mode, run build/run_main/ota1_tt_m1). The loop is broken by a series voltage and a shunt current injected together, which keeps the summing node's own capacitance in the loop. The transient step cross-check of phase margin is not built yet.
    * - R7
      - medium
      - A dc input cannot tell a correct resonator from a reversed one or one enabled in the wrong mode.
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - medium
      - A 20 mV comparator hysteresis costs most of the wide mode's SNDR margin.
      - Hysteresis at most 10 mV total width at ss_cold and 44.8 MHz, 10 mV offset budget applied in the model.
-     - The comparator bench's hysteresis_mv, recorded at ss_cold in the comparator run.
+     - The comparator bench's hysteresis_mv: below its 0.1 mV search step at tt, ss_cold and ff_hot (runs build/run_comp/cmp_tt4, cmp_ss_cold, cmp_ff_hot). The model sweep is not built yet.
    * - R10
      - medium
      - The control logic at transistor level makes a whole-modulator sign-off take about 45 minutes.
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - low
      - Clear shorting Ci1 made the first OTA a follower with about 40 degrees of margin.
      - Clear opens the phase-2 transfer switches and shorts the differential halves, so each OTA keeps its integrating feedback.
-     - The startup row of mod_dc at every corner.
+     - The startup row of mod_dc at every corner. Clear now also ties each summing node to vcmi, because with the summing nodes only shorted to each other the first integrator's outputs sat at the supply rail during clear (doc/notes, summing-node common mode during clear).
    * - R12
      - low
      - A mode change reached the bias and resonator before clear and ready moved.
@@ -85,4 +85,4 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - medium
      - With no defined phase for the output register, a clock tree delay of 0.5 ns lets fast decisions be captured one clock early.
      - Phase 2 starts on the falling clock, the decision is taken on that edge, and the logic's input constraint uses the comparator's simulated minimum and maximum delays.
-     - mod_dc samples the decision on the falling clock; the comparator bench prints the minimum and maximum delays. The register and its constraint come with quivra_control (pending).
+     - mod_dc samples the decision on the falling clock. The comparator bench prints delay_min_ns and delay_max_ns from the rising clk: 1.03 ns at ff_hot and 1.89 ns at ss_cold, both inside the half period before the falling clock. The register and its constraint come with quivra_control (pending).

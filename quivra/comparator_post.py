@@ -1,9 +1,8 @@
 """Delay, hysteresis and offset figures of the comparator bench."""
 
-import os
 import sys
 
-from quivra import comparator, wrdata
+from quivra import comparator, post, wrdata
 
 
 def figures(path, vdd):
@@ -28,15 +27,8 @@ def figures(path, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(os.path.join(folder, "comparator.txt"), float(os.environ["SIGNOFF_VDD"]))
-    except (ValueError, KeyError) as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.main("comparator", "comparator.txt", lambda path, environment: figures(
+        path, float(environment["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Figures of the whole-modulator dc run: mean error, start-up time and power."""
 
-import os
 import sys
 
 import numpy as np
 
-from quivra import bitstream, power, startup, wrdata
+from quivra import bitstream, post, power, startup, wrdata
 
 CLOCKS = 256
 EXPECTED_MEAN = 0.25
@@ -63,17 +62,8 @@ def figures(path, vdd, vcm):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
-    try:
-        results = figures(os.path.join(folder, "mod_dc.txt"), vdd, vcm)
-    except (ValueError, KeyError) as error:
-        print(f"mod_dc: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("mod_dc", "mod_dc.txt", lambda path, environment: figures(
+        path, float(environment["SIGNOFF_VDD"]), float(environment.get("SIGNOFF_VCM", "0.9"))))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 """Settling time of the first integrator's largest step."""
 
-import os
 import sys
 
-from quivra import bitstream, settling, wrdata
+from quivra import bitstream, post, settling, wrdata
 
 TOLERANCE = 0.005
 
@@ -30,14 +29,8 @@ def settle_ns(path, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        value = settle_ns(os.path.join(folder, "int1_settle.txt"), float(os.environ["SIGNOFF_VDD"]))
-    except (ValueError, KeyError) as error:
-        print(f"int1_settle: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_ns = {value:.4g}")
-    return 0
+    return post.main("int1_settle", "int1_settle.txt", lambda path, environment: {
+        "settle_ns": settle_ns(path, float(environment["SIGNOFF_VDD"]))})
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
-"""Datasheet plots from recorded runs: python3 tools/plots.py KIND RUN_FOLDER LABEL.
+"""Datasheet plots from recorded runs: python3 tools/plots.py KIND RUN_FOLDER LABEL NAME.
 
-KIND is mod_dc, sampler or ota_loop; RUN_FOLDER is the folder of one signoff run (it holds the
-deck's record); LABEL names that run in the plot's title. The PNG files are written to
-doc/plots and are committed with this generator.
+KIND is mod_dc; RUN_FOLDER is the folder of one signoff run (it holds the
+deck's record); LABEL names that run in the plot's title, and NAME is the PNG file's name in
+doc/plots. The files are committed with this generator.
 """
 
 import os
@@ -53,19 +53,19 @@ def mod_dc(folder, label):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         print(__doc__, file=sys.stderr)
         return 2
-    kind, folder, label = sys.argv[1:]
+    kind, folder, label, name = sys.argv[1:]
     makers = {"mod_dc": mod_dc}
     if kind not in makers:
         print(f"unknown kind {kind}", file=sys.stderr)
         return 2
     figure = makers[kind](folder, label)
     os.makedirs(OUT, exist_ok=True)
-    name = os.path.join(OUT, f"{kind}_{label.replace(' ', '_').replace(',', '')}.png")
-    figure.savefig(name, dpi=90)
-    print(name)
+    path = os.path.join(OUT, name)
+    figure.savefig(path, dpi=80)
+    print(path)
     return 0
 
 

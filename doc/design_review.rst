@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - Switches at mid-supply stall at ss_cold (an nfet_01v8 near 0.9 V is almost off), so settling, the dc row and start-up fail there.
      - Summing nodes and top plates at vcmi (about 0.4 V) with plain nfets, pfet_01v8_lvt input pairs, lvt transmission gates on the signal-range nodes, a resistance budget for every settling-path switch.
-     - The switch Ron sweep at ss_cold and ss_hot (``make ron``, recorded in the Ron sweep run), int1_settle and mod_dc at every corner in sign-off.
+     - The switch Ron sweep at tt, ss_cold and ss_hot (``make ron``, tables tools/tables/ron_*.csv): every switch kind is within its budget, the worst being 97 ohm for the 20 um nfet at vcmi at ss_hot. mod_dc meets the dc row at every corner in the sign-off run of commit ae42ce4, and int1_settle settles in 7.2 ns at ss_cold.
    * - R2
      - high
      - The vrefp switch at 1.15 V needs a very wide pfet_01v8 to reach 200 ohm at ss_cold.

@@ -29,6 +29,7 @@ xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * first-stage cmfb, level from the second-stage replica
+* minimum transmission gates, since each refreshes a capacitor of a few tens of ff once a clock
 xcs1p o1p cm1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcs1n o1n cm1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcr1p r1pa r1pb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -52,7 +53,7 @@ xs1nb2p r1nb ph2_b cm1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 
 * the gate resistor keeps refresh kicks off the load gates and is where the loop bench injects
 xrb1 cm1 cg1 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 
-* second-stage cmfb around vcm
+* second-stage cmfb around vcm, switches as in the first stage
 xcs2p outp cm2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcs2n outn cm2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcr2p r2pa r2pb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

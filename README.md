@@ -34,7 +34,7 @@ This is the first transistor cut. Every block exists as a hand-written SPICE sub
 | power_wide, power_narrow | 7 mW, 4.5 mW | 3.57, 2.03 mW | schematic | typical only, met |
 | sndr_narrow, sndr_wide, model_agreement | 74 dB, 56 dB, 1% FS | not measured | model, not built yet | no |
 
-Every figure in the table comes from the sign-off run of commit ae42ce4 (`signoff run signoff/quivra.toml`, 2026-12-22), which took 34.7 minutes of wall time on 8 cores. In that run one mod_dc run at tt took 9.7 minutes in wide mode and 9.6 minutes in narrow mode, sharing the 8 cores with the other benches. Alone at tt, a run took 6.4 minutes in each mode (runs build/run_main/mod_dc_clr1 and mod_dc_clr0). The datasheet in doc/datasheet.rst has the block figures, including the comparator's delays and hysteresis, and the plots in doc/plots.
+Every figure in the table comes from the sign-off run of commit ae42ce4 (`signoff run signoff/quivra.toml`, 2026-12-22), which took 34.7 minutes of wall time on 8 cores. `.ci/run` on a fresh clone of commit 3c778e9, with the corrected fault entry, took 38 minutes and ended with SIGNOFF OPEN, the fault caught. In that run one mod_dc run at tt took 9.7 minutes in wide mode and 9.6 minutes in narrow mode, sharing the 8 cores with the other benches. Alone at tt, a run took 6.4 minutes in each mode (runs build/run_main/mod_dc_clr1 and mod_dc_clr0). The datasheet in doc/datasheet.rst has the block figures, including the comparator's delays and hysteresis, and the plots in doc/plots.
 
 The first circuit fault (tests/faults) takes the first OTA's first-stage common-mode reference from vcm in place of the replica level. In the sign-off run it raised the power at tt to 9.0 mW in wide mode and 7.1 mW in narrow mode, so the fault entry is aimed at power_wide. The bitstream mean moved by less than 1% of full scale under that fault, so function_typical does not catch it.
 

@@ -19,7 +19,7 @@ DEVICES = {
     "pfet_01v8": (-1, [0.15, 0.5, 1.0, 2.0]),
     "pfet_01v8_lvt": (-1, [0.35, 0.5, 1.0, 2.0]),
 }
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 85)}
+CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 85), "ff_hot": ("ff", 85)}
 WIDTH = 10.0
 VDS = 0.6
 STEP = 0.02

@@ -1,53 +1,72 @@
-quivra int1_settle: first integrator's largest step in wide mode
+quivra int1_settle: first integrator's full and half steps in wide mode, against their settled values
 
 .include cells/quivra_integrator1.spice
 .include cells/quivra_integrator2.spice
 
 .param fclk = 44.8meg
 .param tclk = {1 / fclk}
+.param tramp = 200n
 .param tstart = 10n
 .param kstep = 30
-.param tstop = {tstart + (kstep + 2) * tclk}
 .param vin = 0.5
 
-* supplies and references
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
+* step controls, altered between the four runs
+* vstep is the differential input sampled in the step's ph1: 0.5 gives the full 0.5 v step on v1, 0 half of it.
+* a long run stops the clock low after the step's ph1, so ph2 lasts until the step has fully settled.
+.param vstep = 0.5
+.param long = 0
+.param tlong = 120n
+.param npulse = {kstep + 1 + (1 - long) * 1000}
+.param tback = {tstart + (kstep + 1) * tclk + 1n + long * 1u}
+.param tstop = {tstart + (kstep + 2) * tclk + long * tlong}
+
+* supplies ramp together with every bench level, as at power-up
+* an operating point with the supplies up leaves the switched-capacitor cmfb nodes undefined and the
+* ota outputs at a rail, whose recovery drags vcmi far down through clear
+vvdda vdda_s 0 pwl(0 0 {tramp} {vdd})
+rvdda vdda_s vdda 0.1
+vvddd vddd_s 0 pwl(0 0 {tramp} {vdd})
+rvddd vddd_s vddd 0.1
 vvssa vssa 0 0
 vvssd vssd 0 0
-vvrefp vrefp_s 0 {vrefp}
+vvrefp vrefp_s 0 pwl(0 0 {tramp} {vrefp})
 rvrefp vrefp_s vrefp 25
 cvrefp vrefp 0 100p
-vvrefn vrefn_s 0 {vrefn}
+vvrefn vrefn_s 0 pwl(0 0 {tramp} {vrefn})
 rvrefn vrefn_s vrefn 25
 cvrefn vrefn 0 100p
-vvcm vcm_s 0 {vcm}
+vvcm vcm_s 0 pwl(0 0 {tramp} {vcm})
 rvcm vcm_s vcm 25
 cvcm vcm 0 100p
-iiref vdda iref 10u
+iiref vdda iref pwl(0 0 {tramp} 10u)
 riref iref 0 100meg
 
-* full-scale input, 100 ohm per side
-vvinp vinp_s 0 {vcm + vin / 2}
+* full-scale input, 100 ohm per side, vstep during the step's ph1
+* it moves in the ph2 before and returns in the step's own ph2, while the input switches are open
+.param tin1 = {tstart + kstep * tclk - 3n}
+.param tin2 = {tstart + kstep * tclk + tclk / 2 + 2n}
+vvinp vinp_s 0 pwl(0 0 {tramp} {vcm + vin / 2} {tin1} {vcm + vin / 2} {tin1 + 0.2n} {vcm + vstep / 2}
++ {tin2} {vcm + vstep / 2} {tin2 + 0.2n} {vcm + vin / 2})
 rvinp vinp_s vinp 100
-vvinn vinn_s 0 {vcm - vin / 2}
+vvinn vinn_s 0 pwl(0 0 {tramp} {vcm - vin / 2} {tin1} {vcm - vin / 2} {tin1 + 0.2n} {vcm - vstep / 2}
++ {tin2} {vcm - vstep / 2} {tin2 + 0.2n} {vcm - vin / 2})
 rvinn vinn_s vinn 100
 
-* clock, clear for ten clocks, wide mode
-vclk clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {tclk / 2 - 100p} {tclk})
+* clock from the start of the ramp, clear until ten clocks after it, wide mode
+vclk clk_s 0 pulse(0 {vdd} {tstart} 100p 100p {tclk / 2 - 100p} {tclk} {npulse})
 rclk clk_s clk 50
 * released off the clock edges, which can stop the run
-vrst rst_s 0 pwl(0 0 {tstart + 10 * tclk + 0.37n} 0 {tstart + 10 * tclk + 0.47n} {vdd})
+vrst rst_s 0 pwl(0 0 {tstart + 19 * tclk + 0.37n} 0 {tstart + 19 * tclk + 0.47n} {vdd})
 rrst rst_s clear_n 50
 vmode mode_s 0 {vdd}
 rmode mode_s mode 50
 
-* decision from the bench, 1 except in cycle kstep, which makes the full 0.5 v step on v1
+* decision from the bench, 1 except in cycle kstep, so the dac adds to the sampled input in the step's ph2
 vd d_s 0 pwl(0 {vdd} {tstart + kstep * tclk + 1n} {vdd} {tstart + kstep * tclk + 1.1n} 0
-+ {tstart + (kstep + 1) * tclk + 1n} 0 {tstart + (kstep + 1) * tclk + 1.1n} {vdd})
++ {tback} 0 {tback + 0.1n} {vdd})
 rd d_s d 50
 vdb db_s 0 pwl(0 0 {tstart + kstep * tclk + 1n} 0 {tstart + kstep * tclk + 1.1n} {vdd}
-+ {tstart + (kstep + 1) * tclk + 1n} {vdd} {tstart + (kstep + 1) * tclk + 1.1n} 0)
++ {tback} {vdd} {tback + 0.1n} 0)
 rdb db_s d_b 50
 
 xclock clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
@@ -56,22 +75,34 @@ xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_r
 xint1 vinp vinn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
 + gph1 gph1_b gph2 gph2_b gdis gdis_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa vddd vssd quivra_integrator1
-xint2 v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
+* the second integrator takes its decision from the comparator, a first-order loop of its own around v1,
+* so v2 stays near zero and the resonator's return stays small and equal in every run
+xint2 v1p v1n v2p v2n dcomp dcomp_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa vddd vssd quivra_integrator2
-
-* the real comparator loads v2, its decision goes to a dummy load since the bench drives d
 xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator
-cdcomp dcomp 0 30f
-cdcomp_b dcomp_b 0 30f
 
 .options method=gear
 .tran 0.02n {tstop}
-.save v(ph2) v(d) v(v1p) v(v1n)
 
+* full and half steps, each with its normal ph2 and with a long one
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata int1_settle.txt v(ph2) v(d) v(v1p) v(v1n)
+save v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
+run
+wrdata int1_full.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
+alterparam vstep = 0
+reset
+run
+wrdata int1_half.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
+alterparam vstep = 0.5
+alterparam long = 1
+reset
+run
+wrdata int1_full_long.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
+alterparam vstep = 0
+reset
+run
+wrdata int1_half_long.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 .endc
 .end

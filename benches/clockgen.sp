@@ -47,7 +47,7 @@ let supply = v(vddd)[0]
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
-let wide = v(mode)[0] > half
+let wide = v(mode)[0] gt half
 if wide
   let period = 1/44.8e6
 else
@@ -79,9 +79,10 @@ if tmp_gap12 > 1e29 | tmp_gap21 > 1e29 | tmp_ph1d > 1e29 | tmp_ph2d > 1e29
   let failures = failures + 1
 else
   let gap_ns = 1e9*min(tmp_gap12, tmp_gap21)
+  let gap_max_ns = 1e9*max(tmp_gap12, tmp_gap21)
   let ph1d_delay_ns = 1e9*tmp_ph1d
   let ph2d_delay_ns = 1e9*tmp_ph2d
-  print gap_ns ph1d_delay_ns ph2d_delay_ns
+  print gap_ns gap_max_ns ph1d_delay_ns ph2d_delay_ns
 end
 if tmp_ph1d_ph2 > 1e29 | tmp_ph2d_ph1 > 1e29 | tmp_latch_rise > 1e29 | tmp_latch_fall > 1e29
   let failures = failures + 1
@@ -136,6 +137,20 @@ foreach name $static
 end
 let edge_ns = 1e9*worst_edge
 print edge_ns
+
+* excursions beyond the rails
+let stop_at = 12.9*period
+let worst_over = -1
+let worst_under = -1
+foreach name ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b gph1 gph1_b gph2 gph2_b gdis gdis_b latch
+  meas tran tmp_top max v($name) from=$&edge_start to=$&stop_at
+  meas tran tmp_bottom min v($name) from=$&edge_start to=$&stop_at
+  let worst_over = max(worst_over, tmp_top - supply)
+  let worst_under = max(worst_under, -tmp_bottom)
+end
+let overshoot_mv = 1e3*worst_over
+let undershoot_mv = 1e3*worst_under
+print overshoot_mv undershoot_mv
 
 * levels while clear is held
 let clear_from = 5.6*period

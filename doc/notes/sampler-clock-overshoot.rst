@@ -16,3 +16,5 @@ below 0.82 vdd.
 The limit of the specification (no terminal pair above vdd) is therefore not met. No change
 inside the sampler can remove an overshoot that arrives on the phase lines, so the remedy lies
 in the clock generator's output stage. No remedy has been simulated yet.
+
+The clock generator's drivers have since been changed, as described in Clock driver overshoot.

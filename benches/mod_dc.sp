@@ -61,6 +61,7 @@ cdout dout 0 50f
 
 .control
 run
+rusage time totalcputime
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.txt v(clk) v(rst_n) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vdda_s) v(vddd_s) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)

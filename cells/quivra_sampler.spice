@@ -19,7 +19,7 @@ xholdpp holdp ph1d vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 xholdcp holdp vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 ff
 
 * boost capacitor and its pfets, n-wells on ctopp
-xcbootp ctopp cbotp sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pf, four times the load on gp, boost 0.78 to 0.80 vdd
+xcbootp ctopp cbotp sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 $ about 0.49 pf, so the boost with the extracted loads on gp and ctopp stays near 0.82 vdd
 xchgp ctopp gp vdda ctopp sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges the boost capacitor well within the hold phase
 xtopp gp ngp ctopp ctopp sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate rise under 200 ps
 xngupp ngp gp ctopp ctopp sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, loses to xngbp at turn-on
@@ -39,7 +39,7 @@ xholdnn holdn ph1d holdmidn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 xholdnr holdmidn vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdnp holdn ph1d vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcn holdn vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcbootn ctopn cbotn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xcbootn ctopn cbotn sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 xchgn ctopn gn vdda ctopn sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtopn gn ngn ctopn ctopn sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xngupn ngn gn ctopn ctopn sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -47,6 +47,7 @@ xcasn gn vdda casn casn sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 
 xoffn casn ph1d_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sampling capacitors, cs1 = 3 pf per side in 1.5 pf units, top plate on the summing side
+* the layout sets the four units in one row between two dummies shorted to vssa, which lvs drops
 xcsp1 topp platep sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcsp2 topp platep sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcsn1 topn platen sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
@@ -55,20 +56,4 @@ xcsn2 topn platen sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * top plates to vcmi on ph1
 xtopswp topp ph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 60 to 75 ohm at ss_cold over 0.3 to 0.5 v
 xtopswn topn ph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* isolated p-well junctions to the deep n-well at vdda, estimates
-cwell_cbotp cbotp vdda 60f
-cwell_cbotn cbotn vdda 60f
-cwell_casp casp vdda 15f
-cwell_casn casn vdda 15f
-
-* wire load estimates
-cwire_gp gp vssa 10f
-cwire_gn gn vssa 10f
-cwire_ctopp ctopp vssa 5f
-cwire_ctopn ctopn vssa 5f
-cwire_cbotp cbotp vssa 5f
-cwire_cbotn cbotn vssa 5f
-cwire_platep platep vssa 20f
-cwire_platen platen vssa 20f
 .ends quivra_sampler

@@ -31,11 +31,24 @@ def held_samples(data, vdd):
 
 
 def devices(folder):
-    """Devices of the sampler and reference switch instances, named as in the deck."""
+    """Devices of the sampler and reference switch instances, named as in the deck.
+
+    A cell that the configuration does not list comes into the deck as an include
+    named after it, so one missing from cells.spice is read from that file.
+    """
     with open(os.path.join(folder, "cells.spice")) as handle:
         cells = stress.subcircuits(handle.read())
     with open(os.path.join(folder, "run.sp")) as handle:
         deck = handle.read()
+
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = os.path.join(folder, words[1].strip("\"'"))
+            name = os.path.basename(path).rsplit(".", 1)[0].lower()
+            if name in CELLS and name not in cells:
+                with open(path) as handle:
+                    cells.update(stress.subcircuits(handle.read()))
 
     flat = []
     for cell in CELLS:

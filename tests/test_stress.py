@@ -112,3 +112,29 @@ def test_post_fails_without_a_good_record(tmp_path, monkeypatch, record):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert sampler_post.main() == 1
+
+
+def write_run(folder, include):
+    (folder / "cells.spice").write_text(
+        ".subckt quivra_sampler a b\nxc a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends\n")
+    (folder / "run.sp").write_text(
+        f"title\n.include {include}\n.include cells.spice\n"
+        "xsampler p q quivra_sampler\nxdac q 0 quivra_refswitch\n.end\n")
+
+
+def test_post_reads_a_cell_from_its_include(tmp_path):
+    from quivra import sampler_post
+
+    (tmp_path / "quivra_refswitch.spice").write_text(
+        ".subckt quivra_refswitch x y\nxs x y x y sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    write_run(tmp_path, f'"{tmp_path / "quivra_refswitch.spice"}"')
+    found = {device: nodes for device, _, nodes in sampler_post.devices(str(tmp_path))}
+    assert found == {"xsampler.xc": ["p", "q"], "xdac.xs": ["q", "0", "q", "0"]}
+
+
+def test_post_fails_without_the_included_cell(tmp_path):
+    from quivra import sampler_post
+
+    write_run(tmp_path, "other.spice")
+    with pytest.raises(ValueError):
+        sampler_post.devices(str(tmp_path))

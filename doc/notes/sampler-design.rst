@@ -39,11 +39,12 @@ nfet_01v8 switches on ph1, and the plates follow the input through bootstrapped 
 on ph1d. The charge on Cs1 is set when ph1 falls, and ph1d opens the input switch 0.2 to
 0.5 ns later.
 
-Each bootstrapped switch holds a MIM boost capacitor (13 x 13 um, about 0.35 pF) charged to
-vdda during the hold phase. While tracking, its top plate (ctopp) drives the gate gp and its
-bottom plate (cbotp) sits on the input, so the gate of the 20 um main switch stays about
-0.78 vdd above its source and body at every input level. The capacitor is about four times
-the load on gp, which keeps the boost at or below 0.815 vdd at every corner simulated.
+Each bootstrapped switch holds a MIM boost capacitor (15.4 x 15.4 um, about 0.49 pF) charged
+to vdda during the hold phase. While tracking, its top plate (ctopp) drives the gate gp and its
+bottom plate (cbotp) sits on the input, so the gate of the 20 um main switch stays 0.77 to
+0.83 vdd above its source and body at every input level. The capacitor is sized against the
+extracted loads on gp and ctopp, and the boost stays at or below 0.84 vdd at every corner
+simulated.
 
 ======================================  ======================  ============================================
 Device (positive side)                  Size (um)               Role
@@ -64,8 +65,8 @@ The wells are tied so that no junction is forward-biased while tracking or holdi
 bottom-plate switch and the ngp pull-downs sit in one isolated p-well whose body is cbotp,
 which is at the input while tracking and at vssa while holding. The cascode xcasp sits in its
 own isolated p-well with its body on its source. The pfets on the boosted node have their
-n-wells on ctopp. The p-well junctions to the deep n-well are estimated as 60 fF and 15 fF
-capacitors to vdda.
+n-wells on ctopp. In the extracted layout the bottom-plate well carries about 21 fF to vdda
+and the cascode's well about 5 fF, with the wiring of each net (see Sampler layout).
 
 The sequence of the bottom plate is what keeps the boosted nodes within the supply. When
 ph1d rises, xdisp holds cbotp at vssa for about 0.5 ns while gp charges, and when ph1d

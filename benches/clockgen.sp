@@ -93,6 +93,42 @@ else
   print delayed_gap_ns latch_after_ph2_ns latch_before_ph2_ns
 end
 
+* resonator phase timing in wide mode
+if wide
+  let tmp_res12 = 1e30
+  meas tran tmp_res12 trig v(gph1) val=$&half fall=1 td=$&ph1_window targ v(gph2) val=$&half rise=1 td=$&ph1_window
+  let tmp_res21 = 1e30
+  meas tran tmp_res21 trig v(gph2) val=$&half fall=1 td=$&ph2_window targ v(gph1) val=$&half rise=1 td=$&ph2_window
+  let tmp_res12_b = 1e30
+  meas tran tmp_res12_b trig v(gph1_b) val=$&half rise=1 td=$&ph1_window targ v(gph2_b) val=$&half fall=1 td=$&ph1_window
+  let tmp_res21_b = 1e30
+  meas tran tmp_res21_b trig v(gph2_b) val=$&half rise=1 td=$&ph2_window targ v(gph1_b) val=$&half fall=1 td=$&ph2_window
+  let tmp_gph1_rise = 1e30
+  meas tran tmp_gph1_rise trig v(ph1) val=$&half rise=1 td=$&ph2_window targ v(gph1) val=$&half rise=1 td=$&ph2_window
+  let tmp_gph1_fall = 1e30
+  meas tran tmp_gph1_fall trig v(ph1) val=$&half fall=1 td=$&ph1_window targ v(gph1) val=$&half fall=1 td=$&ph1_window
+  let tmp_gph2_rise = 1e30
+  meas tran tmp_gph2_rise trig v(ph2) val=$&half rise=1 td=$&ph1_window targ v(gph2) val=$&half rise=1 td=$&ph1_window
+  let tmp_gph2_fall = 1e30
+  meas tran tmp_gph2_fall trig v(ph2) val=$&half fall=1 td=$&ph2_window targ v(gph2) val=$&half fall=1 td=$&ph2_window
+  if tmp_res12 > 1e29 | tmp_res21 > 1e29 | tmp_res12_b > 1e29 | tmp_res21_b > 1e29
+    let failures = failures + 1
+  else
+    let res_gap_ns = 1e9*min(tmp_res12, tmp_res21)
+    let res_gap_b_ns = 1e9*min(tmp_res12_b, tmp_res21_b)
+    print res_gap_ns res_gap_b_ns
+  end
+  if tmp_gph1_rise > 1e29 | tmp_gph1_fall > 1e29 | tmp_gph2_rise > 1e29 | tmp_gph2_fall > 1e29
+    let failures = failures + 1
+  else
+    let gph1_rise_delay_ns = 1e9*tmp_gph1_rise
+    let gph1_fall_delay_ns = 1e9*tmp_gph1_fall
+    let gph2_rise_delay_ns = 1e9*tmp_gph2_rise
+    let gph2_fall_delay_ns = 1e9*tmp_gph2_fall
+    print gph1_rise_delay_ns gph1_fall_delay_ns gph2_rise_delay_ns gph2_fall_delay_ns
+  end
+end
+
 * edges of the clocked outputs
 let edge_start = 2.6*period
 let clear_start = 5.2*period
@@ -111,6 +147,9 @@ foreach name $clocked
     let failures = failures + 1
   else
     let worst_edge = max(worst_edge, max(tmp_rise, tmp_fall))
+    let line_rise_ns = 1e9*tmp_rise
+    let line_fall_ns = 1e9*tmp_fall
+    echo edges $name rise $&line_rise_ns ns fall $&line_fall_ns ns
   end
 end
 
@@ -147,6 +186,9 @@ foreach name ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b g
   meas tran tmp_bottom min v($name) from=$&edge_start to=$&stop_at
   let worst_over = max(worst_over, tmp_top - supply)
   let worst_under = max(worst_under, -tmp_bottom)
+  let line_over_mv = 1e3*(tmp_top - supply)
+  let line_under_mv = -1e3*tmp_bottom
+  echo rails $name over $&line_over_mv mv under $&line_under_mv mv
 end
 let overshoot_mv = 1e3*worst_over
 let undershoot_mv = 1e3*worst_under

@@ -127,30 +127,50 @@ xp_ph2t_b ph2t_b q2t_b vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=
 * resonator enable
 xn_mode_b mode_b mode vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ static input
 xp_mode_b mode_b mode vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ pfet about 3x for equal edges
-xn_enablea enable mode_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ static, two gate loads
+xn_enablea enable mode_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pulls the pfet gate net enable
 xn_enableb enable clear_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as the other input
-xp_enablea enable_mid mode_b vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ series pfets, twice the inverter width
-xp_enableb enable clear enable_mid vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the other input
-xn_enable_b enable_b enable vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ three gate loads
-xp_enable_b enable_b enable vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
-xn_gdis gdis enable vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
+xp_enablea enable_mid mode_b vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ series pfets lift enable_ngate
+xp_enableb enable_ngate clear enable_mid vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the other input
+xn_enable_link enable_ngate vddd enable vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and narrow, so the lagging net moves only after the line has turned
+xp_enable_link enable_ngate vssd enable vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the nfet of the link
+xn_enable_b enable_b enable_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ pfet gates of the resonator nors and gdis_b
+xp_enable_b enable_b_ngate enable vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ nfet gates of the resonator nors and gdis_b
+xn_enable_b_link enable_b_ngate vddd enable_b vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the n1_b link, since enable_b carries 20 um of pfet gate and lags enough
+xp_enable_b_link enable_b_ngate vssd enable_b vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ as the n1_b link
+xn_gdis gdis enable_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
 xp_gdis gdis enable vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
-xn_gdis_b gdis_b enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
+xn_gdis_b gdis_b enable_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
 xp_gdis_b gdis_b enable_b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
 
 * resonator phases
-xn_gph1a gph1 n1_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 30 fF switch gates through series pfets
-xn_gph1b gph1 enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the other input
-xp_gph1a gph1_mid n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ series pfets, twice the inverter width
-xp_gph1b gph1 enable_b gph1_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as the other input
-xn_gph1_b gph1_b gph1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
-xp_gph1_b gph1_b gph1 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
-xn_gph2a gph2 q2t_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 30 fF switch gates through series pfets
-xn_gph2b gph2 enable_b vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the other input
-xp_gph2a gph2_mid q2t vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ series pfets, twice the inverter width
-xp_gph2b gph2 enable_b gph2_mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as the other input
-xn_gph2_b gph2_b gph2 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 30 fF switch gates
-xp_gph2_b gph2_b gph2 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ pfet about 3x for equal edges
+* the resonator drivers use the same split drive as the phases. each nor gate takes its nfet gates
+* from the ngate nets of ph1 or ph2t and of enable_b, and a second nor of its own feeds the
+* complement, because an inverter on gph1 or gph2 has only one gate net. with single gate nets the
+* lines rose 30 to 80 mv past vddd at the clear edges and at each falling complement edge
+xn_gph1a gph1 n1_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ 30 fF switch gates. with the gph1_b nor 2 um on n1_b_ngate, the load the phase timing assumes
+xn_gph1b gph1 enable_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ as the other input
+xp_gph1a gph1_mid n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 nf=1 $ with the gph1_b nor 8 um on n1_b, the load the phase timing assumes
+xp_gph1b gph1 enable_b gph1_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ no wider, its channel forms from gph1 when gph1_mid snaps up and dips the line
+xn_gph1_drivea gph1_drive n1_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ second nor, so the complement gets its own split gate nets
+xn_gph1_driveb gph1_drive enable_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ as the other input
+xp_gph1_drivea gph1_drive_mid n1_b vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ series pfets lift gph1_drive_ngate
+xp_gph1_driveb gph1_drive_ngate enable_b gph1_drive_mid vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ as the other input
+xn_gph1_drive_link gph1_drive_ngate vddd gph1_drive vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, since gph1_drive carries a single 5 um gate and would follow at once
+xp_gph1_drive_link gph1_drive_ngate vssd gph1_drive vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the nfet of the link
+xn_gph1_b gph1_b gph1_drive_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ 30 fF switch gates, wide so the overlap of the two devices stays short
+xp_gph1_b gph1_b gph1_drive vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ about 3x, and first overcomes the nfet that is still on
+xn_gph2a gph2 q2t_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ 30 fF switch gates. with the gph2_b nor 2 um on q2t_ngate, the load the phase timing assumes
+xn_gph2b gph2 enable_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ as the other input
+xp_gph2a gph2_mid q2t vddd vddd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 nf=1 $ with the gph2_b nor 8 um on q2t, the load the phase timing assumes
+xp_gph2b gph2 enable_b gph2_mid vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ no wider, its channel forms from gph2 when gph2_mid snaps up and dips the line
+xn_gph2_drivea gph2_drive q2t_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ second nor, so the complement gets its own split gate nets
+xn_gph2_driveb gph2_drive enable_b_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ as the other input
+xp_gph2_drivea gph2_drive_mid q2t vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ series pfets lift gph2_drive_ngate
+xp_gph2_driveb gph2_drive_ngate enable_b gph2_drive_mid vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ as the other input
+xn_gph2_drive_link gph2_drive_ngate vddd gph2_drive vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, since gph2_drive carries a single 5 um gate and would follow at once
+xp_gph2_drive_link gph2_drive_ngate vssd gph2_drive vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the nfet of the link
+xn_gph2_b gph2_b gph2_drive_ngate vssd vssd sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ 30 fF switch gates, wide so the overlap of the two devices stays short
+xp_gph2_b gph2_b gph2_drive vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ about 3x, and first overcomes the nfet that is still on
 
 * wire load estimates
 cwire_ph1 ph1 vssd 20f $ wire load estimate

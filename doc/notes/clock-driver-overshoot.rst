@@ -93,9 +93,8 @@ ff_hot   1    0.461  0.512      0.229         0.259         0.232          0.240
 The runs are build/run_clock/cg3_CORNER_modeM, with gap_max_ns from cg3b_ss_cold_mode1 and
 cg3b_ff_hot_mode1 and at tt from the same deck in build/run_clock/exp/final_tt. The gap and both delays
 stay inside the timing table. The worst edge is the falling edge of ph1d_b into 300 fF, made
-slow by its narrow pull-up (0.218 ns at ss_cold before). In wide mode the overshoot is on the
-resonator phases gph1, gph2, gph1_b, gph2_b, gdis and gdis_b (30 to 80 mV). Those are nor gates and
-small inverters that drive the resonator switches directly, still with one gate net each, and no
-sampler or reference switch device sees them. The split drive raises the clock generator's
+slow by its narrow pull-up (0.218 ns at ss_cold before). In wide mode the overshoot was then on the
+resonator phases gph1, gph2, gph1_b, gph2_b, gdis and gdis_b (30 to 80 mV), whose drivers kept one
+gate net each. They were given the split drive afterwards (doc/notes, clock resonator phases). The split drive raises the clock generator's
 supply current in wide mode at ss_cold from 290 to 386 uA (build/run_clock/exp/base_ss and
 final_check).

@@ -3,15 +3,26 @@ quivra ota2_loop: second ota in its integrator's ph1 and ph2 configurations
 .param fclk = {25.6e6 + 19.2e6*mode}
 .param tclk = {1/fclk}
 .param gap = 0.4n
+.param delay = 0.25n
 .param edge = 100p
+.param nclear = 12
 
 * supplies, references and bias
+* both references sit at vcm, so every plate sees vcm in both phases and the integrator holds its state
 vvdda vdda 0 {vdd}
 vvota vdda_ota 0 {vdd}
 vvssa vssa 0 0
+vvddd vddd 0 {vdd}
+vvssd vssd 0 0
 vvcm vcm_s 0 {vcm}
 rvcm vcm_s vcm 25
 cvcm vcm 0 100p
+vvrefp vrefp_s 0 {vcm}
+rvrefp vrefp_s vrefp 25
+cvrefp vrefp 0 100p
+vvrefn vrefn_s 0 {vcm}
+rvrefn vrefn_s vrefn 25
+cvrefn vrefn 0 100p
 iiref vdda iref 10u
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
@@ -21,16 +32,35 @@ xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_r
 vtclk tclk_n 0 {tclk}
 rtclk tclk_n 0 1meg
 
-* phases, ph2 first, 100 ps edges through 50 ohm
+* phases, ph1 first, 100 ps edges through 50 ohm
+* starting in ph1 with clear asserted puts every capacitor plate on a driven node at time zero
 * each dc value is the phase's level at time zero, and the ac runs alter it to freeze a phase
-vph1 ph1_s 0 dc 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+vph1 ph1_s 0 dc {vdd} pulse({vdd} 0 {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
 rph1 ph1_s ph1 50
-vph1b ph1b_s 0 dc {vdd} pulse({vdd} 0 {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+vph1b ph1b_s 0 dc 0 pulse(0 {vdd} {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
 rph1b ph1b_s ph1_b 50
-vph2 ph2_s 0 dc {vdd} pulse({vdd} 0 {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
+vph1d ph1d_s 0 dc {vdd} pulse({vdd} 0 {tclk/2-gap-edge+delay} {edge} {edge} {tclk/2+gap-delay} {tclk})
+rph1d ph1d_s ph1d 50
+vph1db ph1db_s 0 dc 0 pulse(0 {vdd} {tclk/2-gap-edge+delay} {edge} {edge} {tclk/2+gap-delay} {tclk})
+rph1db ph1db_s ph1d_b 50
+vph2 ph2_s 0 dc 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
 rph2 ph2_s ph2 50
-vph2b ph2b_s 0 dc 0 pulse(0 {vdd} {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
+vph2b ph2b_s 0 dc {vdd} pulse({vdd} 0 {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
 rph2b ph2b_s ph2_b 50
+vph2d ph2d_s 0 dc 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge+delay} {tclk})
+rph2d ph2d_s ph2d 50
+vph2db ph2db_s 0 dc {vdd} pulse({vdd} 0 {tclk/2} {edge} {edge} {tclk/2-gap-2*edge+delay} {tclk})
+rph2db ph2db_s ph2d_b 50
+* the transfer phase stays low while clear is asserted
+vph2t ph2t_s 0 dc 0 pulse(0 {vdd} {nclear*tclk+tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+rph2t ph2t_s ph2t 50
+
+* clear for the first clocks, released inside ph1 and off the step grid
+* it ties the summing nodes to vcmi, so the transient starts with their common mode defined
+vclr clr_s 0 dc {vdd} pulse({vdd} 0 {nclear*tclk+tclk/4+0.013n} {edge} {edge} 1 2)
+rclr clr_s clr 50
+vclrb clrb_s 0 dc 0 pulse(0 {vdd} {nclear*tclk+tclk/4+0.013n} {edge} {edge} 1 2)
+rclrb clrb_s clr_b 50
 
 * resonator phases, idle in narrow mode
 * derived from the main phases and scaled by mode, because a pulse source whose two levels are
@@ -45,48 +75,67 @@ bgph2b gph2b_s 0 v = {vdd} - {mode} * ({vdd} - v(ph2b_s))
 rgph2b gph2b_s gph2_b 50
 vgdis gdis_s 0 {vdd-mode*vdd}
 rgdis gdis_s gdis 50
-vvddd vddd 0 {vdd}
-vvssd vssd 0 0
+
+* decision alternating every clock, changing early in ph1 as the latch does
+* a fixed decision integrates the difference between the pfet and nfet switches' charge at every ph2
+vd d_s 0 dc {vdd} pulse({vdd} 0 {1n} {edge} {edge} {tclk-edge} {2*tclk})
+rd d_s d 50
+vdb db_s 0 dc 0 pulse(0 {vdd} {1n} {edge} {edge} {tclk-edge} {2*tclk})
+rdb db_s d_b 50
+
 * latch held low, so the comparator stays in reset and loads v2 with its input gates
 * a latch clocked with ph1 slowed the transient to about a second per simulated nanosecond
 vlatch latch_s 0 0
 rlatch latch_s latch 50
-vclr clr_s 0 0
-rclr clr_s clr 50
-vclrb clrb_s 0 {vdd}
-rclrb clrb_s clr_b 50
 
-* sampling capacitors, 0.5 pf per side
-* the plates see vcm in both phases through the switch resistance, so the integrator holds its state
+* first integrator's output stood in by vcm through 100 ohm per side
+rv1p vcm v1p 100
+rv1n vcm v1n 100
+
+* from here to the clear switches as in the second integrator, with the amplifier's inputs behind the loop injection
+xinpn v1p ph1d platep vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinpp v1p ph1d_b platep vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinnn v1n ph1d platen vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinnp v1n ph1d_b platen vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 xcsp platep topp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcsn platen topn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-rplatep vcm platep 150
-rplaten vcm platen 150
+
 xtopp topp ph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtopn topn ph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* transfer switches and integrating capacitors, as in the second integrator
-xtransp sumn ph2 topp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtransn sump ph2 topn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdac platep platen d d_b ph2d ph2d_b vrefp vrefn vdda vssa vddd vssd quivra_refswitch
+
+xtransp sumn ph2t topp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtransn sump ph2t topn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 xcip1 sumn v2p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcip2 sumn v2p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin1 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin2 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* amplifier, inputs behind the loop injection sources
 xdut gatep gaten v2p v2n vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda_ota vssa quivra_ota2
 
-* clear switches, open
-xclrsum sump clr sumn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclroutn v2p clr v2n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclroutp v2p clr_b v2n vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* comparator
-xcomp v2p v2n latch dout d_b vddd vssd quivra_comparator
-cdout dout 0 40f
-cd_b d_b 0 40f
+cwire_platep platep vssa 10f
+cwire_platen platen vssa 10f
+cwire_topp topp vssa 8f
+cwire_topn topn vssa 8f
+cwire_sump sump vssa 8f
+cwire_sumn sumn vssa 8f
+cwire_v2p v2p vssa 20f
+cwire_v2n v2n vssa 20f
 
-* resonator sampling side, cg = 38 ff per side, return side at the first summing node stood in by vcmi
+* comparator
+xcomp v2p v2n latch cdout cd_b vddd vssd quivra_comparator
+ccdout cdout 0 40f
+ccd_b cd_b 0 40f
+
+* resonator sampling side as in the first integrator, its return side at the first summing node stood in by vcmi
 xcgp gsp grp sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
 xcgn gsn grn sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
 xgsamppn v2p gph1 gsp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -105,32 +154,35 @@ xgdissp gsp gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xgdisrp grp gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgdissn gsn gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgdisrn grn gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load estimates, as in the second integrator
-cwire_platep platep vssa 10f
-cwire_platen platen vssa 10f
-cwire_topp topp vssa 8f
-cwire_topn topn vssa 8f
-cwire_sump sump vssa 8f
-cwire_sumn sumn vssa 8f
-cwire_v2p v2p vssa 20f
-cwire_v2n v2n vssa 20f
+cwire_gsp gsp vssa 2f
+cwire_gsn gsn vssa 2f
+cwire_grp grp vssa 2f
+cwire_grn grn vssa 2f
 
 * holds for the floating nodes, 1 gh to a source that the control block sets to the settled value
-* each source starts near the typical settled level, and the node moves freely during the transient
-* the 100 kohm in series keeps ngspice's hspice mode from stalling at the first time step
-lhsump sump hsumpr 1g
-rhsump hsumpr hsump 100k
+* holds in the clocked transient stopped it with timestep too small, so there each inductor is shorted
+* by 1 ohm and reaches its node through 1 tohm. the op and ac runs open the short and close the path
+lhsump hsumpr hsump 1g
+rpsump hsumpr hsump 1
+rhsump sump hsumpr 1e12
 vhsump hsump 0 dc 0.42
-lhsumn sumn hsumnr 1g
-rhsumn hsumnr hsumn 100k
+lhsumn hsumnr hsumn 1g
+rpsumn hsumnr hsumn 1
+rhsumn sumn hsumnr 1e12
 vhsumn hsumn 0 dc 0.42
-lhcm1 xdut.cm1 hcm1r 1g
-rhcm1 hcm1r hcm1 100k
+lhcm1 hcm1r hcm1 1g
+rpcm1 hcm1r hcm1 1
+rhcm1 xdut.cm1 hcm1r 1e12
 vhcm1 hcm1 0 dc 0.74
-lhcm2 xdut.cm2 hcm2r 1g
-rhcm2 hcm2r hcm2 100k
+lhcm2 hcm2r hcm2 1g
+rpcm2 hcm2r hcm2 1
+rhcm2 xdut.cm2 hcm2r 1e12
 vhcm2 hcm2 0 dc 0.58
+* vcmi is held too, because the switches' charge moves it from its static level in the clocked transient
+lhcmi hcmir hcmi 1g
+rpcmi hcmir hcmi 1
+rhcmi vcmi hcmir 1e12
+vhcmi hcmi 0 dc 0.42
 
 * loop injection, zero at dc
 * differential loop: series sources at the ota inputs and shunt currents into the summing nodes
@@ -147,8 +199,8 @@ ish2 0 xdut.cm2 dc 0 ac 0
 xrcopy rcopy 0 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 ircopy 0 rcopy 1u
 
-* start the first stage near the replica level and the outputs at vcm, so every cmfb capacitor starts near its settled charge
-.ic v(xdut.o1p)=0.68 v(xdut.o1n)=0.68 v(v2p)={vcm} v(v2n)={vcm}
+* start the first stage near the replica level, the outputs at vcm and the cmfb nodes near their levels
+.ic v(xdut.o1p)=0.68 v(xdut.o1n)=0.68 v(v2p)={vcm} v(v2n)={vcm} v(xdut.cm1)=0.74 v(xdut.cm2)=0.58
 
 .options method=gear
 .control
@@ -160,28 +212,24 @@ let tstep = 47p
 let tstop = ncyc*tc
 let supply = @vvdda[dc]
 set vddv = $&supply
-save v(sump) v(sumn) v(v2p) v(v2n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(vb2_load) v(vb2_pload) i(vvota) v(rcopy) v(mode)
+save v(sump) v(sumn) v(v2p) v(v2n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(vb2_load) v(vb2_pload) v(vb2_rep) i(vvota) v(rcopy) v(mode)
 tran $&tstep $&tstop
 linearize
 set lin_plot = $curplot
 save all
 let mode_on = v(mode)[0] gt supply/2
-let gon = mode_on*supply
-let goff = supply - gon
-set gon = $&gon
-set goff = $&goff
 let i2_nominal = 130u
 
-* settled values at the end of the last ph2 and ph1
-let k2 = floor(((ncyc - 1)*tc + tc/2 - 0.6n)/tstep)
-let k1 = floor(((ncyc - 1)*tc + tc - 0.6n)/tstep)
+* settled values at the end of the last ph1 and ph2
+let k1 = floor(((ncyc - 1)*tc + tc/2 - 0.6n)/tstep)
+let k2 = floor((ncyc*tc - 0.6n)/tstep)
 let kstart = floor((ncyc - 1)*tc/tstep)
 let kstop = floor(ncyc*tc/tstep) - 1
 let idd_ma = -1e3*mean(i(vvota)[kstart,kstop])
-let settled2 = vector(14)
-let settled1 = vector(14)
+let settled2 = vector(15)
+let settled1 = vector(15)
 let index = 0
-foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb2_load vb2_pload
+foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb2_load vb2_pload vb2_rep
   let settled2[index] = v($node)[k2]
   let settled1[index] = v($node)[k1]
   let index = index + 1
@@ -191,30 +239,47 @@ let rgate = v(rcopy)[k2]/1u
 set rgate = $&rgate
 set i2_nominal = $&i2_nominal
 
+* the holds close for the op and ac runs
+foreach hold sump sumn cm1 cm2
+  alter rh$hold = 100k
+  alter rp$hold = 1e15
+end
+alter rhcmi = 1
+alter rpcmi = 1e15
+
 set worst_pm = 1000
 set worst_cm_pm = 1000
 set gain_db = 1000
 set op_match_mv = 0
-set i2_ratio = 0
+set i2_ratio = 1
 set crossover_mhz = 0
 set worst_phase = 0
 set failed = 0
+set sat_margin = 1000
+set sat_device = none
+set cg1_offset = 0
+set cg2_offset = 0
+
+* ota devices with their kit models, for the operating-point table
+set devices = ( xtail.msky130_fd_pr__pfet_01v8 xinp.msky130_fd_pr__pfet_01v8_lvt xinn.msky130_fd_pr__pfet_01v8_lvt xldcp.msky130_fd_pr__nfet_01v8 xldcn.msky130_fd_pr__nfet_01v8 xcsp.msky130_fd_pr__nfet_01v8_lvt xcsn.msky130_fd_pr__nfet_01v8_lvt xpcp.msky130_fd_pr__pfet_01v8 xpcn.msky130_fd_pr__pfet_01v8 )
 
 * ac in each phase, switches frozen and floating nodes held at their settled values
 foreach phase 2 1
   setplot $lin_plot
   if $phase = 2
-    alter vph1 dc = 0
-    alter vph1b dc = $vddv
-    alter vph2 dc = $vddv
-    alter vph2b dc = 0
+    set high = ( vph1b vph1db vph2 vph2d vph2t vclrb )
+    set low = ( vph1 vph1d vph2b vph2db vclr )
     let held = settled2
   else
-    alter vph1 dc = $vddv
-    alter vph1b dc = 0
-    alter vph2 dc = 0
-    alter vph2b dc = $vddv
+    set high = ( vph1 vph1d vph2b vph2db vclrb )
+    set low = ( vph1b vph1db vph2 vph2d vph2t vclr )
     let held = settled1
+  end
+  foreach source $high
+    alter $source dc = $vddv
+  end
+  foreach source $low
+    alter $source dc = 0
   end
   let hold0 = held[0]
   let hold1 = held[1]
@@ -224,6 +289,8 @@ foreach phase 2 1
   alter vhsumn dc = $&hold1
   alter vhcm1 dc = $&hold2
   alter vhcm2 dc = $&hold3
+  let hold11 = held[11]
+  alter vhcmi dc = $&hold11
   let target1 = (held[6] + held[7])/2
   let target2 = (held[4] + held[5])/2
   let target3 = held[4] - held[5]
@@ -292,9 +359,9 @@ foreach phase 2 1
   end
 
   op
-  let opv = vector(14)
+  let opv = vector(15)
   let index = 0
-  foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb2_load vb2_pload
+  foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb2_load vb2_pload vb2_rep
     let opv[index] = v($node)
     let index = index + 1
   end
@@ -304,10 +371,34 @@ foreach phase 2 1
   end
   let i2 = (@m.xdut.xcsp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcsn.msky130_fd_pr__nfet_01v8_lvt[id])/2
   let ratio = i2/$i2_nominal
-  if ratio gt $i2_ratio
+  if abs(ratio - 1) gt abs($i2_ratio - 1)
     set i2_ratio = $&ratio
   end
-  echo phase $phase op match $&match mV, second stage $&i2 A
+  let offset1 = 1e3*(v(xdut.cg1) - v(vb2_load))
+  let offset2 = 1e3*(v(xdut.cg2) - v(vb2_pload))
+  if abs(offset1) gt abs($cg1_offset)
+    set cg1_offset = $&offset1
+  end
+  if abs(offset2) gt abs($cg2_offset)
+    set cg2_offset = $&offset2
+  end
+  echo phase $phase op match $&match mV, second stage $&i2 A, cg1 offset $&offset1 mV, cg2 offset $&offset2 mV
+
+  * operating point of every ota device, margin = vds - vdsat
+  echo phase $phase device id vgs vds vdsat margin gm/id
+  foreach dev $devices
+    let did = abs(@m.xdut.{$dev}[id])
+    let dvgs = abs(@m.xdut.{$dev}[vgs])
+    let dvds = abs(@m.xdut.{$dev}[vds])
+    let dvdsat = abs(@m.xdut.{$dev}[vdsat])
+    let dgmid = @m.xdut.{$dev}[gm]/did
+    let dmargin = 1e3*(dvds - dvdsat)
+    echo oprow $phase $dev $&did $&dvgs $&dvds $&dvdsat $&dmargin $&dgmid
+    if dmargin lt $sat_margin
+      set sat_margin = $&dmargin
+      set sat_device = $dev
+    end
+  end
 
   * differential loop, voltage then current injection
   alter vinjp acmag = 0.5
@@ -347,6 +438,8 @@ foreach phase 2 1
   if $a0_db lt $gain_db
     set gain_db = $a0_db
   end
+  let fmhz = fc/1e6
+  set crossover$phase = $&fmhz
   if pm lt $worst_pm
     set worst_pm = $&pm
     let fmhz = fc/1e6
@@ -395,7 +488,13 @@ if $failed = 0
   echo cm_pm_deg = $worst_cm_pm
   echo crossover_mhz = $crossover_mhz
   echo pm_phase = $worst_phase
+  echo crossover_ph1_mhz = $crossover1
+  echo crossover_ph2_mhz = $crossover2
   echo i2_ratio = $i2_ratio
+  echo sat_margin_mv = $sat_margin
+  echo sat_device $sat_device
+  echo cg1_offset_mv = $cg1_offset
+  echo cg2_offset_mv = $cg2_offset
   echo idd_ma = $&idd_ma
   echo op_match_mv = $op_match_mv
   echo cm_drift_mv = $&drift

@@ -1,38 +1,116 @@
 * quivra bias
 .subckt quivra_bias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa
 
-* reference diode
-xref iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 ua at gm/id 12
+* reference diode, two 5 ua units
+xref1 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xref2 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* first ota tail reference, two 4 ua halves
-* the second half is switched in its drain by mode, so narrow mode halves every first-ota current
-xt1a vb1_tail iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.35 l=1 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-xt1b t1sw iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.35 l=1 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+* first ota tail reference, one unit always on and one switched in its drain by mode
+* narrow mode therefore halves every first-ota current, the replica's included
+xt1a1 vb1_tail iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xt1b1 t1sw iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmode1 vb1_tail mode t1sw vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1tail vb1_tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xd1tail1 vb1_tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1tail2 vb1_tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* first ota load, replica and pfet load levels
-xp1load vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xd1load vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=2.35 l=1 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 $ density of the first-stage loads
-xp1rep vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xd1rep vb1_rep vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ replica of the second-stage nfet at 10 ua
-xn1pl vb1_pload vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ copies the replica current into the pfet load diode
-xd1pl vb1_pload vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ density of the fixed second-stage pfet loads
+* first ota load level, four units from four
+xp1load1 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1load2 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1load3 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1load4 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1load1 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd1load2 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd1load3 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd1load4 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* first ota replica, four units of the second-stage nfet at 10 ua each in wide mode
+xp1rep1 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep2 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep3 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep4 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep5 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep6 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep7 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1rep8 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1rep1 vb1_rep vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd1rep2 vb1_rep vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd1rep3 vb1_rep vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd1rep4 vb1_rep vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+
+* replica current copied into the diode of the second-stage pfet loads
+* the diode's gate sits a resistor drop below its drain, which puts the copy's drain and the diode's
+* drain-source voltage near the second stage's own at vcm. the sink on the gate side is two first-stage
+* load units, so it follows mode, and five diode units carry the copy plus the sink
+xn1pl1 d1pl vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn1pl2 d1pl vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn1pl3 d1pl vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn1pl4 d1pl vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd1pl1 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd1pl2 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd1pl3 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd1pl4 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd1pl5 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1pl d1pl vb1_pload vssa sky130_fd_pr__res_high_po_0p69 l=88
+xs1pl1 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1pl2 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * second ota, always at full current
-xt2 vb2_tail iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.7 l=1 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
-xd2tail vb2_tail vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xp2load vb2_load vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xd2load vb2_load vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=2.35 l=1 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-xp2rep vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xd2rep vb2_rep vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-xn2pl vb2_pload vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-xd2pl vb2_pload vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* its level shift is longer, which centres the second ota's cg2 on vb2_pload over the corners
+xt21 vb2_tail iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xt22 vb2_tail iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2tail1 vb2_tail vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2tail2 vb2_tail vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2load1 vb2_load vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2load2 vb2_load vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2load3 vb2_load vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2load4 vb2_load vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2load1 vb2_load vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2load2 vb2_load vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2load3 vb2_load vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2load4 vb2_load vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2rep1 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep2 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep3 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep4 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep5 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep6 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep7 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2rep8 vb2_rep vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2rep1 vb2_rep vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd2rep2 vb2_rep vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd2rep3 vb2_rep vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd2rep4 vb2_rep vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn2pl1 d2pl vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn2pl2 d2pl vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn2pl3 d2pl vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xn2pl4 d2pl vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xd2pl1 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd2pl2 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd2pl3 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd2pl4 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd2pl5 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr2pl d2pl vb2_pload vssa sky130_fd_pr__res_high_po_0p69 l=145
+xs2pl1 vb2_pload vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2pl2 vb2_pload vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * vcmi
-* a wide lvt diode in weak inversion puts vcmi near 0.4 v, and its gate adds to the decoupling
-xpcmi vcmi vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xdcmi vcmi vcmi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+* vcmi is the replica level plus the resistor's drop less an input pair's source-gate voltage, so each
+* pair keeps about that drop of drain-source voltage at every corner. the pfet diode and the input pairs
+* have their bodies on their sources and run near the same current density
+xpcmi1 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcmi2 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcmi3 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcmi4 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcmi5 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcmi6 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcmi cmia cmirep vssa sky130_fd_pr__res_high_po_0p69 l=70
+xncmi1 cmirep cmirep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xpcmid vcmi vcmi cmia cmia sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xscmi1 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xscmi2 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xscmi3 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xscmi4 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdecma cmia vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecmj vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

@@ -2,29 +2,28 @@
 .subckt quivra_ota1 inp inn outp outn vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa
 
 * tail and input pair
-xtail tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=165 l=1 nf=1 ad=47.85 as=47.85 pd=330.6 ps=330.6 $ 300 ua wide, 150 ua narrow, from an 8 ua diode
+* every ratio below counts units of the bias diodes' devices at their lengths
+* mult equal to m gives each multiplied device the kit's mismatch of its whole area
+xtail tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=60 m=60
 xinp o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ l = 1 um for flicker noise, gate capacitance sets beta near 0.57
 xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
-* first-stage loads, fixed part and common-mode part
-xldfp o1p vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 150 ua per side at gm/id 12, 60 % fixed
-xldfn o1n vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* first-stage loads, 30 units per side, all under common-mode feedback
+xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
+xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
 
-* second stage
-* the replica is 1.45 um wide and sits in another model bin, which gives about 1.4 times the current per width,
-* so the width is set by the whole-modulator runs to put the output common mode at vcm in both modes
-xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ about 550 ua wide, balances the pfet loads in the loop
-xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xpfp outp vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=1 nf=1 ad=48.14 as=48.14 pd=332.6 ps=332.6 $ 60 % of the replica-scaled current at the bias diode density
-xpfn outn vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=166 l=1 nf=1 ad=48.14 as=48.14 pd=332.6 ps=332.6
-xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ the other 40 %, short for a light cmfb node
-xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* second stage, 55 replica units, and its pfet loads, 56 units of the load diode
+* the extra load unit and a common-mode share above half centre cg2 on vb1_pload over the corners and modes
+xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=55 m=55
+xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=55 m=55
+xpfp outp vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+xpfn outn vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
+xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
 
 * miller compensation with nulling resistor
-xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=1
-xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=1
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=0.5
+xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=0.5
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

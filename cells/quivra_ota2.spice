@@ -2,30 +2,28 @@
 .subckt quivra_ota2 inp inn outp outn vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa
 
 * tail and input pair
-xtail tail vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=38 l=1 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 70 ua from an 8 ua diode
+* every ratio below counts units of the bias diodes' devices at their lengths
+* mult equal to m gives each multiplied device the kit's mismatch of its whole area
+xtail tail vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=14 m=14
 xinp o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitance sets beta near 0.57 with cs2 and ci2
 xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* first-stage loads, fixed part and common-mode part
-xldfp o1p vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 35 ua per side at gm/id 12, 60 % fixed
-xldfn o1n vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+* first-stage loads, 7 units per side, all under common-mode feedback
+xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=7 m=7
+xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=7 m=7
 
-* second stage
-* width set by simulation against the pfet loads, as in the first ota
-xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=13.8 l=0.5 nf=1 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ 129 ua at vcm, matches the pfet loads
-xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=13.8 l=0.5 nf=1 ad=4.002 as=4.002 pd=28.18 ps=28.18
-xpfp outp vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=39 l=1 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ 60 % of the replica-scaled current at the bias diode density
-xpfn outn vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=39 l=1 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58
-xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ the other 40 %, short for a light cmfb node
-xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* second stage, 13 replica units, and its pfet loads, 13 units of the load diode
+* every load unit is under common-mode feedback, which keeps cg2 within 10 mv of vb2_pload over the corners
+xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=13 m=13
+xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=13 m=13
+xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=13 m=13
+xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=13 m=13
 
 * miller compensation with nulling resistor
-xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=4
-xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=4
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=4.5
+xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=4.5
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * first-stage cmfb, level from the second-stage replica
 * minimum transmission gates, since each refreshes a capacitor of a few tens of ff once a clock

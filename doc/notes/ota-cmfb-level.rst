@@ -12,3 +12,7 @@ The pfet load level is now made by a pfet diode that carries a copy of the repli
 (an nfet_01v8_lvt of the replica's size on vb1_rep), so the fixed 60% of the load matches the
 second stage by construction. The other 40% is under feedback and uses l = 0.5 um to keep the
 control node light.
+
+The loads now use their diode's length (l = 1 um) and unit. Every first-stage load and 30 of the
+first OTA's 56 pfet-load units are under feedback, every pfet load of the second OTA is, and the
+pfet-load diode sits on a level shift (Second stages built from replica units).

@@ -21,3 +21,15 @@ for both benches (build/run_main/ota1_loop_u0 to ota2_loop_u1).
 In the sign-off run of commit ae42ce4 the same stop came back in two of sixteen runs: ota1_loop
 at ff_hot in narrow mode (15 ps) and ota2_loop at ss_hot in narrow mode (0.96 us, on ph1).
 Those rows have no value there and stay on the pending list. The cause in ngspice is not known.
+
+The holds were the cause. With the first cut of the unit-built OTAs, ota1_loop stopped at 2.6 fs
+in both modes at tt (build/run_ota/u1_tt), and with 1 Tohm in series with each hold during the
+transient it still stopped at 55.7 ns (build/run_ota/n1_tt). The same deck with the four holds
+removed ran to the end (build/run_ota/t2, noholds.sp). A 1 GH inductor gives a companion
+resistance of about 1e20 ohm at the transient's steps, whatever is in series with it.
+
+Each hold inductor now has 1 ohm across it and reaches its node through 1 Tohm during the clocked
+transient, so it carries no current and both of its ends are driven. After the transient the
+control block sets the parallel resistor to 1e15 ohm and the series resistor to 100 kohm (1 ohm
+for vcmi), and the op and ac runs see the plain hold. Both loop benches then ran at every corner
+in both modes (build/run_ota/c1_* and later runs).

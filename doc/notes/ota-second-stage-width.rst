@@ -19,3 +19,6 @@ The second-stage widths are now set from simulation against the pfet loads: 13.8
 second OTA and 70 um in the first, whose level in the loop also depends on its large-signal
 operation. A replica in the same bin as the second stage would track the corners better and is
 left for the corner work.
+
+The fitted widths are gone. Each second stage is now a count of the replica's unit, as described
+in Second stages built from replica units.

@@ -14,10 +14,10 @@ resonator (Cg = 38 fF per side, g = 0.0064) that returns v2 into the first integ
 places a noise zero inside the band. Full scale is 0.5 V differential, set by the bench
 references vrefp = 1.15 V and vrefn = 0.65 V around vcm = 0.9 V.
 
-This is a first cut at the typical corner. Every figure below is from a schematic
-simulation in ngspice with junction areas and estimated wire loads. The sampler is not
-drawn yet, so no figure is from an extracted layout, and the real-number model does not
-exist yet, so no SNDR figure is given.
+Every figure below is from ngspice. The bootstrapped sampler with its sampling capacitors is
+drawn and simulated extracted (capacitance only), and every other block is simulated as its
+schematic with junction areas and estimated wire loads. The real-number model does not exist
+yet, so no SNDR figure is given.
 
 Pins
 ----
@@ -73,6 +73,11 @@ doc/notes give each block's sizing, and each design failure met with its cause a
 Performance at the typical corner
 ---------------------------------
 
+Terminal stress is not met. The largest voltage across any terminal pair in the sampler and
+the reference switches reaches 1.017 vdd at tt and 1.024 vdd at ss_cold, where a node inside
+the sampler dips below vssa at the switch's turn-on and turn-off and the reference switch's
+gate multiplexer rises above vddd when the decision moves.
+
 The table is filled from the sign-off run named in the README, which gives the run of every
 figure. Limits are the specification's.
 
@@ -87,3 +92,9 @@ The plots are made by tools/plots.py from the records of the runs named in their
 
 The whole modulator in wide mode at tt with 0.125 V differential DC input, from the end of
 clear. The running mean of the bitstream settles at 0.25 of full scale.
+
+.. image:: plots/sampler_layout.png
+
+The drawn sampler (layout/plot.py from build/gds/quivra_sampler.gds, 346 x 63 um). Cs1 is
+one row of MIM units ordered dummy, P, N, N, P, dummy between the two bootstrapped switches,
+each of whose nfets on the boosted node sits in an isolated p-well inside deep n-well.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation and behavioural loop runs only. The table keeps each finding, the fix taken into the design and what covers it in this project. Cases R13 to R15 came from a second reading of the plan and the specification, with nothing simulated.
+The plan was reviewed before any circuit was designed, by hand calculation and behavioural loop runs only. The table keeps each finding, the fix taken into the design and what covers it in this project. Cases R13 to R15 came from a second reading of the plan and the specification, with nothing simulated. Cases R16 to R19 came from a reading of the first transistor cut's netlists and of the waveforms of its sign-off run, and R20 to R22 from a reading of the revised plan against the corners by hand calculation from the project's gm/ID tables.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The drawn sampler has no configuration of kind analog, so a layout that swaps capacitor units or couples the boosted gate to a plate would pass every row.
      - A second configuration of kind analog for quivra_sampler, with DRC, LVS and the sampler rows on the extracted netlist.
-     - Not built yet: the sampler's layout and its configuration (pending).
+     - signoff/sampler.toml in every CI run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match and sampler_sfdr_extracted at four corners, 99.4 dB worst at ss_hot (run build/run_layout/signoff_sampler_last, SIGNOFF PASS). Its fault draws one positive Cs1 unit as a dummy, and LVS catches it. quivra.toml simulates the extracted sampler in every whole-circuit bench.
    * - R14
      - medium
      - The loop benches measured phase margin in phase 2 only, while phase 1 has a higher feedback factor and a lighter load, so a lower margin.
@@ -86,3 +86,38 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - With no defined phase for the output register, a clock tree delay of 0.5 ns lets fast decisions be captured one clock early.
      - Phase 2 starts on the falling clock, the decision is taken on that edge, and the logic's input constraint uses the comparator's simulated minimum and maximum delays.
      - mod_dc samples the decision on the falling clock. The comparator bench prints delay_min_ns and delay_max_ns from the rising clk: 1.03 ns at ff_hot and 1.89 ns at ss_cold, both inside the half period before the falling clock. The register and its constraint come with quivra_control (pending).
+   * - R16
+     - high
+     - The first-stage CMFB level came from one 1.45/0.5 um replica of a 70 um second-stage nfet, and the kit's models do not scale current with width, so the second stage carried 0.48 of nominal at ss_cold in narrow mode and the output common modes left their band.
+     - Every current in the OTAs and the bias is a count of one of four unit devices at its diode's length. Each second stage is 55 or 13 replica units (the kit device with m and mult), and the replica and its copy are four repeated units each.
+     - ota1_loop and ota2_loop print i2_ratio: 0.962 to 1.088 of nominal over the four corners in both modes (runs build/run_ota/e6 and e7, doc/ota_operating_points.rst), inside the 20% band. The startup row of mod_dc at every corner in the sign-off run.
+   * - R17
+     - high
+     - At ff_hot a first-stage device left saturation, so the first OTA's gain fell to 47 dB and the second OTA's to 47.6 dB.
+     - vcmi is made from the replica level plus a resistor drop, less the source-gate voltage of an lvt pfet diode at the input pair's density, so each input pair keeps about that drop across its drain and source at every corner.
+     - Both loop benches print sat_margin_mv and the device that has it: 127 mV worst (first OTA, ff_hot, wide, an input device), against 50 mV (runs build/run_ota/e6 and e7). The operating-point tables at the four corners are in doc/ota_operating_points.rst.
+   * - R18
+     - high
+     - int1_settle took the end of ph2 as the final value, so an incomplete transfer read as settled.
+     - The bench runs each step with its normal ph2 and with a ph2 that lasts until the step has settled, and takes the 0.5% band about that settled value.
+     - int1_settle at every corner in the sign-off run of commit a4a096a: 7.73 ns at tt, 7.62 at ss_cold, 7.93 at ss_hot and 8.45 at ff_hot against 9, the slower of the full and the half step each time, against the step's settled value. The first version of the new bench showed a 4% tail at tt that came from its own start, not the amplifier (doc/notes, first integrator settling bench start).
+   * - R19
+     - medium
+     - The first OTA's weak-inversion pair raised its wide-mode crossover to 586 MHz at ss_cold, where its ph1 margin was 44 degrees.
+     - The nulling resistor was shortened to 0.5 um and the compensation checked at ss_cold, wide mode, ph1.
+     - ota1_loop: 58.7 deg at 543 MHz in ph1 at ss_cold in wide mode, and a ph2 crossover of 172 MHz at ss_hot in wide mode, against 140 (run build/run_ota/e6).
+   * - R20
+     - high
+     - The fixed loads carried 48% of their share where the netlist said 60%, so cg1 sat 30 to 50 mV above vb1_load and the second stage ran at about 1.5 times the replica.
+     - All first-stage loads are under feedback and built from the load diode's unit. The pfet-load diode sits on a resistor level shift, so the copy and the diode see the second stage's drain voltage, and the second-stage loads are counts of its unit.
+     - Both loop benches print cg1_offset_mv and cg2_offset_mv: cg1 within 0.7 mV, cg2 from -10.0 to 9.0 mV over the corners (runs build/run_ota/e6 and e7). The margin at ss_cold in narrow mode is nil, and over mismatch cg2 leaves the 10 mV band (R21).
+   * - R21
+     - medium
+     - One 1.45/0.5 um replica varies 8 to 11% in current at ss_cold, so the 20% band passed or failed an 8-sample run by luck.
+     - The replica and its copy are four repeated units each, so each draws its own mismatch. Devices with m also carry mult, because the kit scales the mismatch sigma with mult.
+     - ``make ota-mismatch`` (8 samples at tt, both modes, both OTAs), run once as build/run_ota/mismatch and tabled in doc/ota_operating_points.rst. Every sample meets the gain, margin and common-mode margin rows. The second-stage current is 0.881 to 1.201 of nominal, one sample 0.1% outside the band, and cg2 leaves its 10 mV band in 9 of 32 runs (down to -15.0 mV). Both stand on the pending list.
+   * - R22
+     - medium
+     - Against the settled step, settle_ns cannot see a static error, and a clipping error is nonlinear, so one step cannot give the model its a1 and b1.
+     - int1_settle runs the full and the half step and prints each step's transfer error against Cs1/Ci1 times the sampled input less the DAC level, and the full step's shortfall against twice the half step.
+     - int1_settle at every corner in the sign-off run of commit a4a096a: the full step transfers 2.98 to 3.90% more than the ideal step and the half step 2.65 to 4.00% more, and the full step is within 0.33% of twice the half step (-0.32 to +0.32%), inside the 0.5% that would be a design failure. Most of the excess is the extracted sampler's 57 fF between the plates of each Cs1 unit beside the MIM device, which the schematic Ci1, not drawn, does not carry.

@@ -1,0 +1,127 @@
+Corner records
+==============
+
+These are the corner runs that the design review names, each run once and kept here with
+its figures. The sign-off itself repeats the rows of the specification at every corner on
+each landing. Figures are from the schematic unless the sampler is named as extracted.
+
+Switch resistance (R1, R2)
+--------------------------
+
+``make ron`` sweeps each switch kind over its node's range with 20 mV across it, in single
+device operating points, and writes tools/tables/ron_tt.csv, ron_ss_cold.csv and
+ron_ss_hot.csv. The tables in the repository are that command's output. The switch sizes
+have not changed since.
+
+=================================== ============ ======== ======== ======== ==========
+Switch                              Node range   tt       ss_cold  ss_hot   Budget
+=================================== ============ ======== ======== ======== ==========
+bootstrapped input, 20 um           0.65-1.15 V  51       52       72       100 ohm
+nfet at vcmi, 20 um                 0.3-0.5 V    48-63    49-75    68-97    100 ohm
+vrefn nfet, 30 um                   0.6-0.7 V    52-70    72-139   85-130   150 ohm
+vrefp pfet_01v8_lvt, 72 um          1.1-1.2 V    97-116   104-134  118-140  150 ohm
+lvt transmission gate, 5 and 10 um  0.5-1.3 V    216-758  228-1606 334-1103 none
+=================================== ============ ======== ======== ======== ==========
+
+Every switch in a settling path is inside its budget at every corner. The transmission
+gate has no budget because it refreshes the CMFB capacitors and samples v1 and v2 onto
+small capacitors only.
+
+Comparator (R9, R15)
+--------------------
+
+The comparator bench at the four corners (run build/run_main/comp_corners), with the clock
+generator driving the latch. Delays are from the rising clk over overdrives of 1 to 250 mV.
+The hysteresis search steps by 0.1 mV.
+
+======== ============= ============= ===================
+Corner   Delay min, ns Delay max, ns Hysteresis, mV
+======== ============= ============= ===================
+tt       1.187         1.438         below the 0.1 step
+ss_cold  1.429         1.867         below the 0.1 step
+ss_hot   1.525         1.856         below the 0.1 step
+ff_hot   1.027         1.224         below the 0.1 step
+======== ============= ============= ===================
+
+The decision is valid within 1.87 ns of the rising clk, inside the 2 ns budget, and stays
+valid for the half period before the falling clk on which the output register takes it.
+The crossings in doc/crossings.rst shorten the fastest delay to 0.90 ns.
+
+First integrator settling (R4, R18, R22)
+----------------------------------------
+
+int1_settle in wide mode at the four corners, from the sign-off run of commit a4a096a
+(``signoff run signoff/quivra.toml``, folders build/signoff/quivra/spec/int1_settle). Each
+step's settling time is taken to 0.5% of its settled value from a run with a long ph2, and
+the transfer error against Cs1/Ci1 times the sampled input less the DAC level.
+
+======== ========= ========= =============== =============== ==========
+Corner   Full, ns  Half, ns  Full transfer   Half transfer   Full less
+                                                             twice half
+======== ========= ========= =============== =============== ==========
+tt       6.37      7.73      +3.44%          +3.14%          +0.29%
+ss_cold  6.15      7.62      +3.67%          +4.00%          -0.32%
+ss_hot   7.93      6.35      +2.98%          +2.65%          +0.32%
+ff_hot   8.45      8.22      +3.90%          +3.58%          +0.30%
+======== ========= ========= =============== =============== ==========
+
+Every step settles within the specification's 9 ns, the slowest at ff_hot with 0.55 ns to
+spare. The transfer is 2.7 to 4.0% high because the extracted sampler has 57 fF between the
+plates of each 1.5 pF Cs1 unit beside the MIM device, which the schematic Ci1 does not carry
+since it is not drawn. The model takes the measured transfer as its a1 and b1.
+
+Second-stage current (R5, R16)
+------------------------------
+
+The second stage's current against nominal (550 uA per side wide and 275 uA narrow in the
+first OTA, 130 uA in the second), in the phase farther from 1, from the same sign-off run
+(folders build/signoff/quivra/spec/ota1_loop and ota2_loop).
+
+======== ============== ============== ============== ==============
+Corner   First, narrow  First, wide    Second, narrow Second, wide
+======== ============== ============== ============== ==============
+tt       1.060          1.019          1.050          1.047
+ss_cold  1.022          0.962          1.058          1.038
+ss_hot   1.038          0.995          0.991          1.007
+ff_hot   1.077          1.051          1.088          1.079
+======== ============== ============== ============== ==============
+
+Over 8 mismatch samples at tt (``make ota-mismatch``, run build/run_ota/mismatch) the ratio
+spans 0.881 to 1.201, one sample of the second OTA in narrow mode 0.1% outside the 20% band.
+
+Phase margin by transient step (R6)
+-----------------------------------
+
+Not done. A transient step cross-check of each OTA's phase margin at ss_cold and ff_hot was
+attempted (build/run_ota/step), but the step did not fall inside the bench's ph2
+measurement window and gave no figure. It stands on the pending list.
+
+Whole-modulator run time (R10)
+------------------------------
+
+ngspice's analysis time of one mod_dc run (257 clocks after the ramp and clear, one thread),
+from the sign-off run of commit a4a096a with 7 runs sharing 8 cores:
+
+======== ======== ========
+Corner   Narrow   Wide
+======== ======== ========
+tt       313 s    307 s
+ss_cold  312 s    283 s
+ss_hot   278 s    272 s
+ff_hot   290 s    304 s
+======== ======== ========
+
+The slowest case the review names, ss_cold in narrow mode, takes 5.2 minutes.
+
+Start-up over mismatch
+----------------------
+
+In the first transistor cut's sign-off run one mismatch sample of mod_dc took 7.5 us to start.
+In the sign-off run of commit a4a096a the eight mismatch samples at tt in wide mode start in
+2.02 to 2.08 us, against 2.04 us for the nominal run, and their bitstream means are within
+0.78% of full scale (folders build/signoff/quivra/spec/mod_dc/tt_mode_1_sample_1 to 8). The
+start-up figure runs from the start of the supply ramp to the first toggle of the bitstream
+once both integrators' output common modes stay inside 50 mV of vcm. Clear is released 0.97
+us after the 1 us ramp, and every corner and sample starts within two to four clocks of that.
+The narrowest common mode is the second integrator's at ss_cold in narrow mode, which
+averages 0.851 V over the last quarter of the run, 1 mV inside the band.

@@ -21,7 +21,8 @@ Comparator
 ----------
 
 Delay from the rising clk over overdrives of 1 to 250 mV, and the hysteresis found by the
-bench's 0.1 mV staircase (runs build/run_main/cross/ff_hot_1v71, ff_cold_1v89 and rc).
+bench's 0.1 mV staircase (runs build/run_main/cross/cmp_ff_hot_1v71, cmp_ff_cold_1v89 and
+cmp_rc, with the clock generator of commit 9ef19b0).
 
 ============ ============= ============= ===================
 Crossing     Delay min, ns Delay max, ns Hysteresis, mV
@@ -54,17 +55,18 @@ ff_highrc    0.461 to 0.512 0.229 to 0.259 0.240     4.9 mV above, 7.3 mV below
 
 The gap stays inside 0.3 to 0.8 ns and the delayed phases inside 0.2 to 0.5 ns at every
 crossing. The delay is closest to its lower bound at ff and -40 C (0.202 ns). The rail
-figures are from narrow mode, where the resonator phases are idle. In wide mode the
-resonator phases, whose drivers were not changed with the main phases, still overshoot
-vddd by 67 to 80 mV. They reach only the resonator's switches in the first integrator,
-which are outside the sampler bench's stress figure.
+figures in the table are from narrow mode, where the resonator phases are idle. In wide mode
+the resonator phases set them, at 8.6 to 10.6 mV above vddd and 9.8 to 11.3 mV below vssd,
+and the gaps and delays move by less than 1 ps. These runs were made with the clock
+generator of commit 9ef19b0, the one signed off.
 
 Sampler
 -------
 
 The sampler bench with the extracted sampler, the clock generator and the reference switches
 (runs build/run_main/cross/smp_ff_hot_1v71, smp_ff_cold_1v89, smp_ss_lowrc and
-smp_ff_highrc).
+smp_ff_highrc). They were made with the clock generator of commit 290c099, whose main phases,
+the only lines that the sampler bench uses, are those of the signed-off 9ef19b0.
 
 ============ ========== ====================
 Crossing     SFDR, dB   Terminal stress, vdd
@@ -78,3 +80,29 @@ ff_highrc    116.7      1.016
 SFDR holds its 76 dB with 40 dB or more to spare. Terminal stress misses 1.0 vdd here as at
 the sign-off corners, for the reasons given on the pending list, and no crossing is worse
 than ss_cold.
+
+OTAs and the first integrator
+-----------------------------
+
+Both loop benches in both modes and int1_settle in wide mode (runs
+build/run_main/cross/ota_ff_hot_1v71, ota_ff_cold_1v89, ota_ss_lowrc and ota_ff_highrc, the
+cells of commit a4a096a). Each entry gives narrow and wide mode.
+
+============ ============= ============= ============= ============= ============== =========
+Crossing     OTA1 gain, dB OTA1 pm, deg  OTA2 gain, dB OTA2 pm, deg  cg2 offset, mV settle, ns
+============ ============= ============= ============= ============= ============== =========
+ff_hot_1v71  64.7, 61.8    58.6, 61.8    62.0, 62.0    62.9, 61.3    -2.9 to 11.7   8.56
+ff_cold_1v89 67.5, 66.2    63.4, 62.5    63.2, 64.7    64.6, 64.9    -8.3 to -2.0   6.83
+ss_lowrc     68.4, 68.0    67.4, 68.2    61.4, 64.3    67.7, 66.8    -14.8 to -9.3  7.58
+ff_highrc    68.4, 66.8    70.0, 71.1    66.5, 66.6    72.8, 72.7    6.6 to 14.6    7.04
+============ ============= ============= ============= ============= ============== =========
+
+Every row of the specification holds at every crossing: the lowest gain is 61.4 dB (second
+OTA, ss_lowrc, narrow), the lowest margin 58.6 deg (first OTA, ff_hot_1v71, narrow), the
+common-mode margins are 91 deg or more, and the slowest settling is 8.56 ns. The smallest
+saturation margin is 91 mV (second OTA's input pair, ss_lowrc, narrow), and the second-stage
+current stays within 0.95 to 1.12 of nominal. The second stage's CMFB control voltage leaves
+the plan's 10 mV band where the passives move against the transistors (up to 14.8 mV) and at
+ff_hot with 1.71 V (11.7 mV), because the level-shift resistor of the pfet-load diode moves
+with the resistor corner while the currents follow the transistors. That band is the plan's,
+not a row of the specification, and stands on the pending list.

@@ -38,7 +38,7 @@ Every block exists as a hand-written SPICE subcircuit, and the bootstrapped samp
 | sndr_narrow, sndr_wide, model_agreement | 74 dB, 56 dB, 1% FS | not measured | | model, not built yet |
 | control rows | no failures, no negative slack | not measured | | quivra_control, not built yet |
 
-Every figure in the table comes from the sign-off run of commit a4a096a in the work tree (`make signoff JOBS=7`, 2026-12-23), which took 31.3 minutes of wall time on 8 cores for both configurations, about 2 minutes for signoff/sampler.toml and 29.5 minutes for signoff/quivra.toml, with one more core busy with crossing runs. Its only failures were pending rows under which nothing failed any more, since removed. One mod_dc run took 307 s of ngspice analysis time at tt in wide mode and 313 s in narrow mode, and 312 s at ss_cold in narrow mode, the slowest case. The block figures behind each row, the corner records that the design review names and the crossings are in doc/corner_records.rst, doc/ota_operating_points.rst and doc/crossings.rst, and the datasheet is doc/datasheet.rst.
+Every figure in the table comes from the sign-off run of commit a4a096a in the work tree (`make signoff JOBS=7`, 2026-12-23), which took 31.3 minutes of wall time on 8 cores for both configurations, about 2 minutes for signoff/sampler.toml and 29.5 minutes for signoff/quivra.toml, with one more core busy with crossing runs. Its only failures were pending rows under which nothing failed any more, since removed. `.ci/run` on a fresh clone of commit c64411f, with an empty HOME and CI=true, took 24.9 minutes on 8 cores and ended with SIGNOFF PASS for the sampler and SIGNOFF OPEN for the modulator, every open item on the pending list and both faults caught. One mod_dc run took 307 s of ngspice analysis time at tt in wide mode and 313 s in narrow mode, and 312 s at ss_cold in narrow mode, the slowest case. The block figures behind each row, the corner records that the design review names and the crossings are in doc/corner_records.rst, doc/ota_operating_points.rst and doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
 Two planted faults guard the work. The circuit fault (tests/faults/ota1_cmfb_reference_vcm.patch) takes the first OTA's first-stage common-mode reference from vcm, and power_wide catches it (11.7 mW against 7 in that run). The layout fault (tests/faults/sampler_layout_missing_unit.patch) draws one positive Cs1 unit as a dummy, and LVS catches it (750.8 um2 of MIM against 1501.5 in that run).
 

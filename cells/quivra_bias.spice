@@ -50,7 +50,7 @@ xd1pl2 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=
 xd1pl3 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd1pl4 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd1pl5 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr1pl d1pl vb1_pload vssa sky130_fd_pr__res_high_po_0p69 l=88
+xr1pl d1pl vb1_pload vssa sky130_fd_pr__res_high_po_0p69 l=88 $ about 0.42 v drop, puts the copy and diode at the second stage's drain voltage
 xs1pl1 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs1pl2 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -89,7 +89,7 @@ xd2pl2 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=
 xd2pl3 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd2pl4 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd2pl5 d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr2pl d2pl vb2_pload vssa sky130_fd_pr__res_high_po_0p69 l=145
+xr2pl d2pl vb2_pload vssa sky130_fd_pr__res_high_po_0p69 l=145 $ longer drop centres the second ota's cg2 on vb2_pload over the corners
 xs2pl1 vb2_pload vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs2pl2 vb2_pload vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -103,14 +103,14 @@ xpcmi3 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 xpcmi4 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcmi5 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcmi6 cmia vb2_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcmi cmia cmirep vssa sky130_fd_pr__res_high_po_0p69 l=70
+xrcmi cmia cmirep vssa sky130_fd_pr__res_high_po_0p69 l=70 $ sets the input pairs' drain-source headroom, 0.29 to 0.38 v over the corners
 xncmi1 cmirep cmirep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-xpcmid vcmi vcmi cmia cmia sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpcmid vcmi vcmi cmia cmia sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ runs at the input pairs' current density, so its source-gate voltage tracks theirs
 xscmi1 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xscmi2 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xscmi3 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xscmi4 vcmi iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdecma cmia vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecma cmia vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decouples the vcmi diode's source from the switch charge that vcmi takes each clock
 xdecmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecmj vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

@@ -20,9 +20,9 @@ xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=
 xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=13 m=13
 
 * miller compensation with nulling resistor
-xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=4.5
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=4.5 $ zero placed for 62 deg at ff_hot in ph1
 xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=4.5
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ about 0.19 pf, keeps 122 mhz of ph2 crossover at ss_hot
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * first-stage cmfb, level from the second-stage replica

@@ -97,7 +97,7 @@ ss_lowrc     68.4, 68.0    67.4, 68.2    61.4, 64.3    67.7, 66.8    -14.8 to -9
 ff_highrc    68.4, 66.8    70.0, 71.1    66.5, 66.6    72.8, 72.7    6.6 to 14.6    7.04
 ============ ============= ============= ============= ============= ============== =========
 
-Every row of the specification holds at every crossing: the lowest gain is 61.4 dB (second
+Every row that these benches carry holds at every crossing: the lowest gain is 61.4 dB (second
 OTA, ss_lowrc, narrow), the lowest margin 58.6 deg (first OTA, ff_hot_1v71, narrow), the
 common-mode margins are 91 deg or more, and the slowest settling is 8.56 ns. The smallest
 saturation margin is 91 mV (second OTA's input pair, ss_lowrc, narrow), and the second-stage

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from quivra import bitstream, settling, wrdata
+from quivra import bitstream, post, settling, wrdata
 
 TOLERANCE = 0.005
 RATIO = 0.5          # cs1 / ci1, 3 pf over 6 pf
@@ -83,19 +83,16 @@ def figures(records, vdd):
     return values
 
 
+def read_records(folder, environment):
+    vdd = float(environment["SIGNOFF_VDD"])
+    records = {name: tuple(wrdata.read(os.path.join(folder, path)) for path in paths)
+               for name, paths in RECORDS.items()}
+    return figures(records, vdd)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        records = {name: tuple(wrdata.read(os.path.join(folder, path)) for path in paths)
-                   for name, paths in RECORDS.items()}
-        values = figures(records, vdd)
-    except (OSError, KeyError, ValueError) as error:
-        print(f"int1_settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # the records are four files in the run folder, so the folder itself is the record
+    return post.main("int1_settle", "", read_records)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ Quivra is a fully differential, second-order, single-bit switched-capacitor delt
 
 ## Status and results
 
-Every block exists as a hand-written SPICE subcircuit, and the bootstrapped sampler with its sampling capacitors is drawn by layout/sampler.py and signed off extracted in a configuration of its own (signoff/sampler.toml). The whole-circuit benches simulate that extracted sampler. Every transistor row of the specification is met at tt, ss_cold, ss_hot and ff_hot in both modes, over the mismatch samples and at the four crossings of doc/crossings.rst, except terminal stress, which misses by 2.4% after three recorded attempts. The real-number model, quivra_control with its flow and the rows that need them are not built yet. Everything unmet or unbuilt stands in `signoff/pending` with its figure and reason.
+Every block exists as a hand-written SPICE subcircuit, and the bootstrapped sampler with its sampling capacitors is drawn by layout/sampler.py and signed off extracted in a configuration of its own (signoff/sampler.toml). The whole-circuit benches simulate that extracted sampler. Every transistor row of the specification is met at tt, ss_cold, ss_hot and ff_hot in both modes and over the mismatch samples, except terminal stress, which misses by 2.4% after three recorded attempts. At the four crossings of doc/crossings.rst each block's shortest bench (sampler, both OTA loop benches, int1_settle, comparator, clock generator) meets its rows except terminal stress; the whole-modulator bench was not run there. The real-number model, quivra_control with its flow and the rows that need them are not built yet. Everything unmet or unbuilt stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Worst over the corners | Where | Source |
 |---|---|---|---|---|

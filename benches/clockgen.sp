@@ -42,6 +42,7 @@ clatch latch 0 100f
 save vddd clk mode clear_n ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b gph1 gph1_b gph2 gph2_b gdis gdis_b latch
 let stop_time = 13*@vclk[pulse][6]
 tran 5p $&stop_time
+rusage traniter tranpoints trantime
 
 let supply = v(vddd)[0]
 let half = supply/2

@@ -1,11 +1,14 @@
 quivra comparator with the clock generator, decision delay and hysteresis
 
 .param tp = {1/44.8e6}
+* the delays want 10 ps steps; the trip points alone are the same with 100 ps
+.param max_step = 10p
 
 * supplies, clock and clear
 vddd vddd 0 {vdd}
 vssd vssd 0 0
 vmode mode 0 {vdd}
+vmax_step max_step 0 {max_step}
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {tp/2-100p} {tp})
 rclk clk_source clk 50
 vclear clear_source 0 pwl(0 0 {3.3*tp} 0 {3.3*tp+100p} {vdd})
@@ -151,7 +154,9 @@ cload_d_b d_b 0 30f
 .control
 save clk v2p v2n dout d_b
 let stop_time = 96.6*@vclk[pulse][6]
-tran 10p $&stop_time
+let max_step = @vmax_step[dc]
+tran 10p $&stop_time 0 $&max_step
+rusage traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata comparator.txt v(clk) v(v2p) v(v2n) v(dout) v(d_b)

@@ -90,19 +90,23 @@ set wr_singlescale
 set wr_vecnames
 save v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 run
+rusage traniter tranpoints trantime
 wrdata int1_full.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 alterparam vstep = 0
 reset
 run
+rusage traniter tranpoints trantime
 wrdata int1_half.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 alterparam vstep = 0.5
 alterparam long = 1
 reset
 run
+rusage traniter tranpoints trantime
 wrdata int1_full_long.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 alterparam vstep = 0
 reset
 run
+rusage traniter tranpoints trantime
 wrdata int1_half_long.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 .endc
 .end

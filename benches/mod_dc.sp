@@ -69,8 +69,11 @@ cready ready 0 50f
 + i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
 
 .control
+* with event-driven instances present ngspice lowers trtol to 1 unless xtrtol is set; 7 is the
+* default that every analog-only bench runs with (doc/notes, whole-modulator run time)
+set xtrtol=7
 run
-rusage time totalcputime
+rusage traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.txt v(clk) v(rst_n) v(ready) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vdda_s) v(vddd_s) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)

@@ -215,6 +215,7 @@ let supply = @vvdda[dc]
 set vddv = $&supply
 save v(sump) v(sumn) v(v1p) v(v1n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(vb1_load) v(vb1_pload) v(vb1_rep) i(vvota) v(rcopy) v(mode)
 tran $&tstep $&tstop
+rusage traniter tranpoints trantime
 linearize
 set lin_plot = $curplot
 save all

@@ -214,6 +214,7 @@ let supply = @vvdda[dc]
 set vddv = $&supply
 save v(sump) v(sumn) v(v2p) v(v2n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(vb2_load) v(vb2_pload) v(vb2_rep) i(vvota) v(rcopy) v(mode)
 tran $&tstep $&tstop
+rusage traniter tranpoints trantime
 linearize
 set lin_plot = $curplot
 save all

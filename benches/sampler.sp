@@ -92,6 +92,7 @@ save ph1 ph1_b ph1d ph1d_b ph2 ph2d ph2d_b d d_b vdda vssa vddd vssd vrefp vrefn
 + xdac.lop_in xdac.lop xdac.lon_in xdac.lon
 + xdac.hip_in xdac.hip_n xdac.hin_in xdac.hin_n
 run
+rusage traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 set numdgt = 10

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from quivra import bitstream, mod_dc_post, model_params, model_run, ngspice_run, wrdata
 
@@ -45,9 +46,14 @@ def main():
     try:
         folder = environment["SIGNOFF_DIR"]
         mode = int(float(environment["SIGNOFF_MODE"]))
-        value, transistors = transistor_mean(os.path.join(folder, "transistors"), mode, environment)
-        params_path = model_params.block_parameters(mode, os.path.join(folder, "blocks"), environment)
-        params = model_run.read_params(params_path)
+        # the whole modulator runs beside the block simulations, each ngspice run on one thread
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            whole = pool.submit(transistor_mean, os.path.join(folder, "transistors"), mode, environment)
+            try:
+                _, paths = model_params.block_parameters((mode,), os.path.join(folder, "blocks"), environment)
+            finally:
+                value, transistors = whole.result()
+        params = model_run.read_params(paths[mode])
         model = model_run.triangular_mean(params, os.path.join(folder, "model"), value, clocks=mod_dc_post.CLOCKS)
     except (OSError, KeyError, ValueError, RuntimeError) as error:
         print(f"agree: {error}", file=sys.stderr)

@@ -115,13 +115,38 @@ def trip_point(inputs, bits):
     return float((lows.max() + highs.min()) / 2)
 
 
-def trip_points(inputs, bits):
-    """Trip points after a strongly positive and after a strongly negative decision."""
+def trip_gap(inputs, bits):
+    """Staircase step that holds the trip point: lowest input decided high less highest decided low."""
+    inputs = np.asarray(inputs, dtype=float)
+    bits = np.asarray(bits)
+    trip_point(inputs, bits)
+    return float(inputs[bits == 1].min() - inputs[bits == 0].max())
+
+
+def staircase_cycles(inputs, bits):
+    """Masks of the staircase cycles that follow a strongly positive and a strongly negative decision."""
     inputs = np.asarray(inputs, dtype=float)
     bits = np.asarray(bits)
     previous = inputs[:-1]
     steps = np.abs(inputs[1:]) <= STAIRCASE
     after_positive = steps & (previous >= STRONG) & (bits[:-1] == 1)
     after_negative = steps & (previous <= -STRONG) & (bits[:-1] == 0)
-    return (trip_point(inputs[1:][after_positive], bits[1:][after_positive]),
-            trip_point(inputs[1:][after_negative], bits[1:][after_negative]))
+    return after_positive, after_negative
+
+
+def trip_points(inputs, bits):
+    """Trip points after a strongly positive and after a strongly negative decision."""
+    inputs = np.asarray(inputs, dtype=float)
+    bits = np.asarray(bits)
+    return tuple(trip_point(inputs[1:][chosen], bits[1:][chosen]) for chosen in staircase_cycles(inputs, bits))
+
+
+def trip_resolution(inputs, bits):
+    """The wider of the two staircase steps that hold the trip points.
+
+    Each trip point is known only to within its step, so a hysteresis or offset smaller than
+    this is not resolved.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    bits = np.asarray(bits)
+    return max(trip_gap(inputs[1:][chosen], bits[1:][chosen]) for chosen in staircase_cycles(inputs, bits))

@@ -14,12 +14,14 @@ def figures(path, vdd):
     _, inputs, bits, delay = comparator.decisions(*waves, vdd)
     delay_min, delay_max = comparator.delay_range(inputs, bits, delay)
     after_positive, after_negative = comparator.trip_points(inputs, bits)
+    resolution = comparator.trip_resolution(inputs, bits)
 
     # the trip points are printed as well, because the width alone hides the sign
     return {
         "delay_min_ns": delay_min * 1e9,
         "delay_max_ns": delay_max * 1e9,
         "hysteresis_mv": abs(after_negative - after_positive) * 1e3,
+        "trip_resolution_mv": resolution * 1e3,
         "offset_mv": (after_positive + after_negative) / 2 * 1e3,
         "trip_after_positive_mv": after_positive * 1e3,
         "trip_after_negative_mv": after_negative * 1e3,

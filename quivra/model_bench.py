@@ -20,8 +20,7 @@ def main():
     start = time.monotonic()
     failures = (OSError, ValueError, KeyError, RuntimeError, ngspice_run.NgspiceError, wrdata.WrdataError)
     try:
-        common = model_params.common_figures(os.path.join(folder, "common"), environment)
-        paths = {mode: model_params.block_parameters(mode, folder, environment, common) for mode in (0, 1)}
+        common, paths = model_params.block_parameters((0, 1), folder, environment)
     except failures as error:
         print(f"model: block simulations failed: {error}", file=sys.stderr)
         return 1
@@ -32,6 +31,7 @@ def main():
         for key, value in params[mode].items():
             print(f"{key}_{'wide' if mode else 'narrow'} = {value:.8g}")
     print(f"model: {NOTE}")
+    print(f"model: {model_params.hysteresis_note(common)}")
     print(f"model: block simulations took {blocks_seconds:.0f} s")
 
     try:

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,6 +24,12 @@ LINEAR_SHARE = 0.7
 SAMPLE_LEAD = 0.2e-9
 
 OFFSET_BUDGET_V = 0.01
+
+# the model takes only the comparator's trip points, which need no finer step
+COMPARATOR_STEP = "100p"
+
+# block simulations run side by side, one ngspice thread each
+WORKERS = 3
 SEED = 1
 
 KEYS = ("mode", "fclk_hz", "osr", "temp_c", "vref_v", "a1", "b1", "g", "a2", "b2",
@@ -235,52 +242,85 @@ def corner(environment):
         raise ExtractionError(f"corner variable missing or garbled: {error}") from error
 
 
-def common_figures(folder, environment):
+def common_runs(folder):
+    """The comparator and sampler simulations, which both modes share."""
+    return {
+        "comparator": dict(deck=os.path.join(BENCHES, "comparator.sp"), folder=os.path.join(folder, "comparator"),
+                           outputs=("comparator.txt",), params={"max_step": COMPARATOR_STEP}),
+        "sampler": dict(deck=os.path.join(BENCHES, "sampler.sp"), folder=os.path.join(folder, "sampler"),
+                        outputs=("sampler.txt",)),
+    }
+
+
+def mode_runs(mode, folder):
+    """The OTA loops, the integrator programme and the noise deck of one mode."""
+    runs = {name: dict(deck=os.path.join(BENCHES, f"{name}_loop.sp"), folder=os.path.join(folder, f"{name}_loop"), mode=mode)
+            for name in ("ota1", "ota2")}
+    runs["int_coeff"] = dict(deck=os.path.join(BENCHES, "model", "int_coeff.sp"), folder=os.path.join(folder, "int_coeff"),
+                             outputs=("int_coeff.txt",), mode=mode)
+    runs["ota1_noise"] = dict(deck=os.path.join(BENCHES, "model", "ota1_noise.sp"),
+                              folder=os.path.join(folder, "ota1_noise"), outputs=("ota1_noise.txt",), mode=mode)
+    return runs
+
+
+def simulate(runs, environment):
+    """Run every simulation, WORKERS at a time; return each log text by name.
+
+    Each ngspice run is single-threaded and writes only into its own folder. The first failure
+    is raised once every run has ended.
+    """
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(ngspice_run.run, environment=environment, **run) for name, run in runs.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def common_figures(folder, environment, logs=None):
     """Comparator hysteresis and sampler k2 and k3, which both modes share."""
     vdd = corner(environment)["vdd"]
-    comparator_folder = os.path.join(folder, "comparator")
-    ngspice_run.run(os.path.join(BENCHES, "comparator.sp"), comparator_folder,
-                    outputs=("comparator.txt",), environment=environment)
-    figures = comparator_post.figures(os.path.join(comparator_folder, "comparator.txt"), vdd)
-
-    sampler_folder = os.path.join(folder, "sampler")
-    ngspice_run.run(os.path.join(BENCHES, "sampler.sp"), sampler_folder,
-                    outputs=("sampler.txt",), environment=environment)
-    k2, k3 = sampler_coefficients(os.path.join(sampler_folder, "sampler.txt"), vdd)
-    return {"hysteresis_v": figures["hysteresis_mv"] * 1e-3, "sampler_k2": k2, "sampler_k3": k3}
+    runs = common_runs(folder)
+    if logs is None:
+        simulate(runs, environment)
+    figures = comparator_post.figures(os.path.join(runs["comparator"]["folder"], "comparator.txt"), vdd)
+    k2, k3 = sampler_coefficients(os.path.join(runs["sampler"]["folder"], "sampler.txt"), vdd)
+    return {"hysteresis_v": figures["hysteresis_mv"] * 1e-3, "trip_resolution_v": figures["trip_resolution_mv"] * 1e-3,
+            "sampler_k2": k2, "sampler_k3": k3}
 
 
-def mode_figures(mode, folder, environment):
+def mode_figures(mode, folder, environment, logs=None):
     """OTA gains, integrator coefficients and noise in one mode."""
     site = corner(environment)
-    gains = {}
-    for name in ("ota1", "ota2"):
-        text = ngspice_run.run(os.path.join(BENCHES, f"{name}_loop.sp"), os.path.join(folder, f"{name}_loop"),
-                               mode=mode, environment=environment)
-        gains[name] = printed(text, "gain_db")
+    runs = mode_runs(mode, folder)
+    if logs is None:
+        logs = simulate(runs, environment)
+    gains = {name: printed(logs[name], "gain_db") for name in ("ota1", "ota2")}
     p1 = 1 - NOMINAL / 10 ** (gains["ota1"] / 20)
     p2 = 1 - NOMINAL / 10 ** (gains["ota2"] / 20)
 
-    integrator_folder = os.path.join(folder, "int_coeff")
-    ngspice_run.run(os.path.join(BENCHES, "model", "int_coeff.sp"), integrator_folder,
-                    outputs=("int_coeff.txt",), mode=mode, environment=environment)
-    fit = coefficients(os.path.join(integrator_folder, "int_coeff.txt"), site["vdd"], site["vref_v"], p1, p2)
+    record = os.path.join(runs["int_coeff"]["folder"], "int_coeff.txt")
+    fit = coefficients(record, site["vdd"], site["vref_v"], p1, p2)
 
     # p1 and p2 follow the fitted a1 and a2, so the fit is repeated once with them
     p1 = 1 - fit["a1"] / 10 ** (gains["ota1"] / 20)
     p2 = 1 - fit["a2"] / 10 ** (gains["ota2"] / 20)
-    fit = coefficients(os.path.join(integrator_folder, "int_coeff.txt"), site["vdd"], site["vref_v"], p1, p2)
+    fit = coefficients(record, site["vdd"], site["vref_v"], p1, p2)
 
-    text = ngspice_run.run(os.path.join(BENCHES, "model", "ota1_noise.sp"), os.path.join(folder, "ota1_noise"),
-                           outputs=("ota1_noise.txt",), mode=mode, environment=environment)
-    cs1_f = printed(text, "cs1_f")
-    ota_v2 = printed(text, "noise_ci_v2")
+    cs1_f = printed(logs["ota1_noise"], "cs1_f")
+    ota_v2 = printed(logs["ota1_noise"], "noise_ci_v2")
     fit.update({
         "ota1_gain_db": gains["ota1"], "ota2_gain_db": gains["ota2"],
         "cs1_f": cs1_f, "ci_noise_v2": ota_v2,
         "noise_sigma_v": noise_sigma(cs1_f, site["temp_c"], ota_v2, fit["a1"]),
     })
     return fit
+
+
+def hysteresis_note(common):
+    """Words for the comparator's hysteresis, which the trip staircase may not resolve."""
+    hysteresis, resolution = common["hysteresis_v"] * 1e3, common["trip_resolution_v"] * 1e3
+    if hysteresis <= resolution:
+        return (f"comparator hysteresis {hysteresis:.4g} mV, not resolved by the trip staircase's step of"
+                f" {resolution:.4g} mV, so the hysteresis is at most that and the model takes the step as its value")
+    return f"comparator hysteresis {hysteresis:.4g} mV, resolved to the trip staircase's step of {resolution:.4g} mV"
 
 
 def parameter_values(mode, site, figures, common):
@@ -345,27 +385,33 @@ def check_params(path):
     return values
 
 
-def block_parameters(mode, folder, environment, common=None):
-    """Run the block simulations of one mode and write its parameter file; return the file's path.
+def block_parameters(modes, folder, environment):
+    """Run the block simulations of the given modes in one pool and write a parameter file for each.
 
-    The runs go into folder/narrow or folder/wide and the file into folder. common holds the
-    comparator and sampler figures when they were already taken for the other mode; without it
-    they are simulated here.
+    The shared runs go into folder/common, each mode's into folder/narrow or folder/wide, and the
+    files into folder. Returns the common figures and each mode's file path.
     """
     site = corner(environment)
-    label = "wide" if mode else "narrow"
-    runs = os.path.join(folder, label)
-    os.makedirs(runs, exist_ok=True)
-    if common is None:
-        common = common_figures(os.path.join(folder, "common"), environment)
-    figures = mode_figures(mode, runs, environment)
-    values = parameter_values(mode, site, figures, common)
-    notes = (
-        f"block parameters at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}, {label} mode",
-        "noise_sigma_v is a .noise estimate, because ngspice's devices are silent in transient"
-        " and it has no periodic noise analysis",
-        f"cs1 {figures['cs1_f'] * 1e12:.4g} pF, noise held on ci1 {figures['ci_noise_v2']:.4g} V^2,"
-        f" line offsets {figures['offset1_v'] * 1e3:.3g} and {figures['offset2_v'] * 1e3:.3g} mV,"
-        f" fit residuals {figures['residual1_v'] * 1e3:.3g} and {figures['residual2_v'] * 1e3:.3g} mV",
-    )
-    return write_params(os.path.join(folder, f"params_{label}.txt"), values, notes)
+    labels = {mode: "wide" if mode else "narrow" for mode in modes}
+    runs = {f"common/{name}": run for name, run in common_runs(os.path.join(folder, "common")).items()}
+    for mode, label in labels.items():
+        runs.update({f"{label}/{name}": run for name, run in mode_runs(mode, os.path.join(folder, label)).items()})
+    logs = simulate(runs, environment)
+
+    common = common_figures(os.path.join(folder, "common"), environment, logs)
+    paths = {}
+    for mode, label in labels.items():
+        mode_logs = {name.split("/", 1)[1]: text for name, text in logs.items() if name.startswith(f"{label}/")}
+        figures = mode_figures(mode, os.path.join(folder, label), environment, mode_logs)
+        values = parameter_values(mode, site, figures, common)
+        notes = (
+            f"block parameters at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}, {label} mode",
+            "noise_sigma_v is a .noise estimate, because ngspice's devices are silent in transient"
+            " and it has no periodic noise analysis",
+            hysteresis_note(common),
+            f"cs1 {figures['cs1_f'] * 1e12:.4g} pF, noise held on ci1 {figures['ci_noise_v2']:.4g} V^2,"
+            f" line offsets {figures['offset1_v'] * 1e3:.3g} and {figures['offset2_v'] * 1e3:.3g} mV,"
+            f" fit residuals {figures['residual1_v'] * 1e3:.3g} and {figures['residual2_v'] * 1e3:.3g} mV",
+        )
+        paths[mode] = write_params(os.path.join(folder, f"params_{label}.txt"), values, notes)
+    return common, paths

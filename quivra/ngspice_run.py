@@ -18,10 +18,11 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck, folder, outputs=(), mode=None, environment=None, name="run"):
+def run(deck, folder, outputs=(), mode=None, environment=None, name="run", params=None):
     """Run the deck (a path) in folder with the corner's header and netlist; return the log text.
 
-    The deck's title line is dropped, since the header comes first. Every file in outputs must
+    The deck's title line is dropped, since the header comes first. params override the deck's
+    own .param values, placed after them at the end of the deck. Every file in outputs must
     exist in folder afterwards. A non-zero exit, an error line in the log or a missing output
     raises NgspiceError.
     """
@@ -34,6 +35,11 @@ def run(deck, folder, outputs=(), mode=None, environment=None, name="run"):
 
     with open(deck) as handle:
         body = handle.read().split("\n", 1)[1]
+    if params:
+        lines = body.rstrip().split("\n")
+        if lines[-1].strip().lower() != ".end":
+            raise NgspiceError(f"{deck}: no .end line to place the parameters before")
+        body = "\n".join(lines[:-1] + [f".param {key} = {value}" for key, value in params.items()] + [".end"]) + "\n"
 
     os.makedirs(folder, exist_ok=True)
     lines = [f"* {os.path.basename(deck)}", f".include {header}"]

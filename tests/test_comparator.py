@@ -158,3 +158,32 @@ def test_missing_small_overdrive_fails():
     _, inputs, bits, delay = comparator.decisions(*synthetic(sequence), VDD)
     with pytest.raises(comparator.ComparatorError):
         comparator.delay_range(inputs, bits, delay)
+
+
+def test_trip_resolution_is_the_wider_staircase_step_in_either_order():
+    # steps of 0.5 mV around the trip after a positive decision, 2 mV after a negative one
+    fine_first = [-0.25, 0.25, -0.25]
+    for x in (-1e-3, -0.5e-3, 0.5e-3, 1e-3):
+        fine_first += [0.25, x]
+    for x in (-4e-3, -2e-3, 2e-3, 4e-3):
+        fine_first += [-0.25, x]
+    coarse_first = [-0.25, 0.25, -0.25]
+    for x in (-4e-3, -2e-3, 2e-3, 4e-3):
+        coarse_first += [0.25, x]
+    for x in (-1e-3, -0.5e-3, 0.5e-3, 1e-3):
+        coarse_first += [-0.25, x]
+    for sequence in (fine_first, coarse_first):
+        _, inputs, bits, _ = comparator.decisions(*synthetic(sequence), VDD)
+        assert comparator.trip_resolution(inputs, bits) == pytest.approx(4e-3, abs=1e-9)
+
+
+def test_trip_resolution_of_the_bench_program():
+    _, inputs, bits, _ = comparator.decisions(*synthetic(program()), VDD)
+    assert comparator.trip_resolution(inputs, bits) == pytest.approx(0.5e-3, abs=1e-9)
+
+
+def test_trip_resolution_without_a_trip_point_fails():
+    waves = synthetic(program(levels=(1e-3, 2e-3, 4e-3)))
+    _, inputs, bits, _ = comparator.decisions(*waves, VDD)
+    with pytest.raises(comparator.ComparatorError):
+        comparator.trip_resolution(inputs, bits)

@@ -120,7 +120,7 @@ cdcomp dcomp 0 50f
 .control
 save v(ph2) v(clr) v(u) v(d) v(v1p) v(v1n) v(v2p) v(v2n)
 run
-rusage time totalcputime
+rusage traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata int_coeff.txt v(ph2) v(clr) v(u) v(d) v(v1p) v(v1n) v(v2p) v(v2n)

@@ -217,6 +217,7 @@ let supply = @vvdda[dc]
 set vddv = $&supply
 save v(sump) v(sumn) v(v1p) v(v1n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(vcmi)
 tran $&tstep $&tstop
+rusage traniter tranpoints trantime
 linearize
 set lin_plot = $curplot
 save all

@@ -21,12 +21,17 @@ blocks: gds
 # the project's own tests, then the whole sign-off of the drawn sampler and of the modulator
 test: gds control-cosim
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/sampler.toml -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	$(MAKE) signoff
 
+# both configurations side by side, the sampler's on a few cores, its log printed once both end
+SAMPLER_JOBS ?= 3
 signoff: gds control-cosim
-	signoff run signoff/sampler.toml -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	mkdir -p build
+	signoff run signoff/sampler.toml -j $(SAMPLER_JOBS) > build/signoff_sampler.log 2>&1 & sampler=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); modulator=$$?; \
+	wait $$sampler; drawn=$$?; \
+	echo "signoff/sampler.toml:"; cat build/signoff_sampler.log; \
+	test $$modulator -eq 0 && test $$drawn -eq 0
 
 # the sampler's gds, which every whole-circuit bench simulates extracted
 gds:

@@ -149,7 +149,9 @@ real-number model (model/quivra_model.sv), whose parameters the model bench meas
 corner on the same blocks: a1, b1, g, a2 and b2 with their signs from an integrator bench,
 the OTAs' gains as integrator leak, the first integrator's half and full step gains and its
 clipping, the comparator's hysteresis with a 10 mV offset budget, the sampler's harmonics, and
-thermal noise. Thermal noise is a .noise estimate, because ngspice's devices are silent in
+thermal noise. The comparator bench finds its trip points on a staircase whose finest step is
+0.1 mV, and the hysteresis is below that step at every corner, so the model takes the step
+(0.1 mV) as an upper bound of the hysteresis. Thermal noise is a .noise estimate, because ngspice's devices are silent in
 transient and it has no periodic noise analysis: kT/C of Cs1 at the corner's temperature
 plus the first OTA's noise held on Ci1 at the end of phase 2, injected into the model as a
 seeded white sequence. Peak SNDR is taken over -12 to -1 dBFS in 0.5 dB steps with a tone

@@ -23,10 +23,18 @@ plots:
 	$(PLOT) mod_dc $(call mod_dc_folder,0) $(PLOTS_DIR)/mod_dc_$(MOD_DC_CORNER)_narrow.png $(PLOT_OPTIONS)
 	$(PLOT) mod_dc $(call mod_dc_folder,1) $(PLOTS_DIR)/mod_dc_$(MOD_DC_CORNER)_wide.png $(PLOT_OPTIONS)
 
-# whole modulator moved from narrow to wide mode while running, at typical
+# whole modulator moved between modes while running, narrow to wide at typical unless told
 MODE_SWITCH_OUT ?= build/mode-switch
+MODE_SWITCH_CORNER ?= tt
+MODE_SWITCH_DIRECTION ?= narrow-to-wide
+
+# the deck runs narrow to wide by default, so only the other direction is set with --at
+# signoff names that run's folder CORNER_from_wide_1.0, which the plot's glob picks up
+mode_switch_at = $(if $(filter wide-to-narrow,$(MODE_SWITCH_DIRECTION)),--at from_wide=1,\
+  $(if $(filter narrow-to-wide,$(MODE_SWITCH_DIRECTION)),,$(error MODE_SWITCH_DIRECTION is narrow-to-wide or wide-to-narrow)))
 
 mode-switch: gds control-cosim
-	signoff sim tools/mode_switch.toml mode_switch --corner tt --samples 0 --out $(MODE_SWITCH_OUT)
-	python3 tools/plots.py mode_switch $(MODE_SWITCH_OUT)/spec/mode_switch/tt $(MODE_SWITCH_OUT)/mode_switch_tt.png \
-	  --label "$(MODE_SWITCH_OUT)"
+	signoff sim tools/mode_switch.toml mode_switch --corner $(MODE_SWITCH_CORNER) --samples 0 $(mode_switch_at) \
+	  --out $(MODE_SWITCH_OUT)
+	python3 tools/plots.py mode_switch $(MODE_SWITCH_OUT)/spec/mode_switch/$(MODE_SWITCH_CORNER)* \
+	  $(MODE_SWITCH_OUT)/mode_switch_$(MODE_SWITCH_CORNER)_$(MODE_SWITCH_DIRECTION).png --label "$(MODE_SWITCH_OUT)"

@@ -264,9 +264,11 @@ def plot_mode_switch(folder, label, options):
     axes[2].set_yticks([])
     axes[2].set_xlabel("time (us)")
     axes[2].grid(alpha=0.3)
-    figure.suptitle(f"Whole modulator, narrow to wide mode, 0.125 V differential dc input, {run}\nready again "
-                    f"{values['mode_to_ready_rise_us']:.3f} us after the mode pin, mean {values['narrow_mean']:.3f} "
-                    f"then {values['wide_mean']:.3f}", fontsize=8)
+    direction = "narrow to wide" if values["to_wide"] else "wide to narrow"
+    first, second = ("narrow_mean", "wide_mean") if values["to_wide"] else ("wide_mean", "narrow_mean")
+    figure.suptitle(f"Whole modulator, {direction} mode, 0.125 V differential dc input, {run}\nready again "
+                    f"{values['mode_to_ready_rise_us']:.3f} us after the mode pin, mean {values[first]:.3f} "
+                    f"then {values[second]:.3f}", fontsize=8)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     return figure

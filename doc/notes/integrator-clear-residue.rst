@@ -13,3 +13,6 @@ only at start-up and between the two saturation segments, where the starting sta
 matter. The fits take the measured state at the start of each cycle, so a residue does not
 bias them. The modulator itself is cleared for many clocks at power-up. A clear sequence of
 two or three clocks on a mode change would leave the loop with a start state of this size.
+
+The mechanism is traced in the note on the common-mode excursion at a mode change, under
+Clear from a held state.

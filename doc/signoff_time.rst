@@ -1,0 +1,86 @@
+Sign-off run time
+=================
+
+A sign-off simulates 24 whole-modulator transients (mod_dc at four corners in both modes and
+over eight mismatch samples, agree at four corners in both modes), the model bench at four
+corners, and the shorter block benches. The resonator fault reruns the model bench at every
+corner and the power fault reruns mod_dc at tt in wide mode. Every run is one ngspice process
+on one thread.
+
+Each bench prints ngspice's ``rusage`` figures after its transient: time points (accepted and
+rejected), Newton iterations and analysis time. The analysis time is CPU time, and it grows
+with the load on the machine, because its eight cores share their execution units in pairs.
+The same deck read 266 s alone and 328 s with twelve other runs beside it. Time points and
+iterations do not depend on the load, so they are the figures to compare.
+
+Per run at tt
+-------------
+
+The runs before the changes were taken with the benches as they were at the start of this
+work, in build/run_lead/base_a (OTA loops, mod_dc, agree), base_b (sampler, int1_settle, model)
+and base_c (comparator). The runs after were taken in the lead's work tree at commit 4d4a7d1
+(build/run_lead/xtrtol, model_par and agree_after). Figures are summed over every transient of
+the run. Four to twelve other ngspice runs shared the machine during each.
+
+================================ ====== ============== =========== ============== ===========
+bench                            runs   points before  CPU before  points after   CPU after
+================================ ====== ============== =========== ============== ===========
+mod_dc, narrow                   9      157,762        606 s       83,271         266 s
+mod_dc, wide                     9      159,289        597 s       77,909         260 s
+agree, whole modulator           8      158,526        543 s       80,590         327 s
+agree, block simulations         8      214,920        288 s       214,920        459 s
+model, block simulations         8      319,375        592 s       319,375        436 s
+comparator (in model and agree)  16     217,338        264 s       30,680         33 s
+sampler                          12     79,785         87 s        unchanged
+int1_settle                      4      75,112         226 s       unchanged
+ota1_loop, narrow / wide         8      36,873/22,500  56/38 s     unchanged
+ota2_loop, narrow / wide         8      36,018/21,672  36/23 s     unchanged
+================================ ====== ============== =========== ============== ===========
+
+The runs column counts the sign-off's runs of each, with the faults. The agree rows give the
+mean of its two modes. The comparator change was already in the work tree when the agree and
+model runs before the changes started, so their block simulations hold the comparator at
+100 ps in both columns. The model bench's block simulations now run three at a time, and
+its wall time fell from 592 s to 174 s. The agree bench runs its block simulations beside its
+whole-modulator run, and the twelve runs then beside each other explain its higher CPU time
+after.
+
+Changes
+-------
+
+- Whole-modulator runs set ``xtrtol=7`` (doc/notes, whole-modulator run time with the
+  event-driven logic). This halves their time points and restores the step count that the same
+  run had without the logic (272 to 313 s of analysis time in the first sign-off run).
+- The model and agree benches run the comparator bench with a 100 ps maximum step in place of
+  10 ps. Only the trip points enter the model, and they are the same at both steps (0.05 and
+  -0.05 mV, run build/run_lead/base_c against build/run_lead/cmp/out/spec/cmp_100). The decision
+  delays move by up to 16 ps, so the comparator bench itself keeps 10 ps.
+- The model bench runs its ten block simulations three at a time, and the agree bench runs its
+  six block simulations beside its whole-modulator transient. The parameter files are the same
+  digit for digit (build/run_lead/base_b against model_par), and so are sndr_narrow (79.87 dB)
+  and sndr_wide (57.82 dB) at tt.
+- ``make signoff`` runs the sampler's configuration on three cores beside the modulator's.
+  signoff starts the runs of a configuration in the order of the locked rows.
+
+Whole-modulator figures under the tolerance change
+--------------------------------------------------
+
+============================== ==================== ================== =====================
+figure at tt                   trtol 1 (base_a)     xtrtol 7 (xtrtol)  reltol 1e-4 (tight)
+============================== ==================== ================== =====================
+mean_error_pct, narrow         0.78125              0                  0
+mean_error_pct, wide           0                    0.78125            0
+triangular_mean, narrow        0.25                 0.24988            0.24988
+triangular_mean, wide          0.24855              0.24867            0.24855
+power_mw, narrow               2.7331               2.7302             2.7339
+power_mw, wide                 4.4171               4.4138             4.4179
+startup_us, narrow             2.0938               2.0938             2.0938
+startup_us, wide               2.0715               2.0715             2.0715
+time points, narrow / wide     157,762 / 159,289    83,271 / 77,909    179,704 / 181,608
+============================== ==================== ================== =====================
+
+The tight run keeps xtrtol at 7 and tightens reltol to 1e-4 (build/run_lead/tight in the lead's
+work tree). Its bitstream matches the xtrtol run in narrow mode and the trtol 1 run in wide
+mode, so the single decisions that differ between the three are the numerics' own spread, one
+count of the 256 in the mean. Power spreads by 0.14% and start-up not at all. The whole-modulator
+rows keep margins of 1.2% FS (dc), 2.9 us (start-up) and 1.7 mW (power) against that spread.

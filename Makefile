@@ -73,3 +73,4 @@ build/control/quivra_control_cosim.vvp: build/control/quivra_control.syn.v tb/qu
 
 include model/hysteresis.mk
 include tools/plots.mk
+include tools/ota_step.mk

@@ -1,0 +1,214 @@
+quivra ota1_step: first ota's closed-loop step in its integrator's ph1 configuration
+
+.param fclk = {25.6e6 + 19.2e6*mode}
+.param tclk = {1/fclk}
+.param gap = 0.4n
+.param delay = 0.25n
+.param edge = 100p
+.param nclear = 12
+
+* held phase and step timing
+* the clocks run ncyc whole clocks as in ota1_loop, then hold the chosen phase from a quarter into it.
+* ncyc is even, so the alternating decision is low in the held clock.
+.param phase = 1
+.param ncyc = 40
+.param thold = {ncyc*tclk + tclk/4 + (phase - 1)*tclk/2}
+.param tgate = {thold + 30.013n}
+.param tstop = {tgate + 80n}
+
+* step of 1 mv a side in series with each amplifier input, up for 40 ns and back
+.param vgate = 1m
+
+* supplies, references and bias
+* both references sit at vcm, so every plate sees vcm in both phases and the integrator holds its state
+vvdda vdda 0 {vdd}
+vvota vdda_ota 0 {vdd}
+vvssa vssa 0 0
+vvddd vddd 0 {vdd}
+vvssd vssd 0 0
+vvcm vcm_s 0 {vcm}
+rvcm vcm_s vcm 25
+cvcm vcm 0 100p
+vvrefp vrefp_s 0 {vcm}
+rvrefp vrefp_s vrefp 25
+cvrefp vrefp 0 100p
+vvrefn vrefn_s 0 {vcm}
+rvrefn vrefn_s vrefn 25
+cvrefn vrefn 0 100p
+iiref vdda iref 10u
+vmode mode_s 0 {mode*vdd}
+rmode mode_s mode 50
+xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+
+* phases, ph1 first, 100 ps edges through 50 ohm, as in ota1_loop
+vph1 ph1_c 0 pulse({vdd} 0 {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
+vph1b ph1b_c 0 pulse(0 {vdd} {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
+vph1d ph1d_c 0 pulse({vdd} 0 {tclk/2-gap-edge+delay} {edge} {edge} {tclk/2+gap-delay} {tclk})
+vph1db ph1db_c 0 pulse(0 {vdd} {tclk/2-gap-edge+delay} {edge} {edge} {tclk/2+gap-delay} {tclk})
+vph2 ph2_c 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+vph2b ph2b_c 0 pulse({vdd} 0 {tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+vph2d ph2d_c 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-gap-2*edge+delay} {tclk})
+vph2db ph2db_c 0 pulse({vdd} 0 {tclk/2} {edge} {edge} {tclk/2-gap-2*edge+delay} {tclk})
+* the transfer phase stays low while clear is asserted
+vph2t ph2t_c 0 pulse(0 {vdd} {nclear*tclk+tclk/2} {edge} {edge} {tclk/2-gap-2*edge} {tclk})
+
+* decision alternating every clock, changing early in ph1 as the latch does
+vd d_c 0 pulse({vdd} 0 {1n} {edge} {edge} {tclk-edge} {2*tclk})
+vdb db_c 0 pulse(0 {vdd} {1n} {edge} {edge} {tclk-edge} {2*tclk})
+
+* each line keeps its level from thold on. thold falls inside a phase, where every line is
+* already at that level, so the switch-over is continuous
+bph1 ph1_s 0 v = time < {thold} ? v(ph1_c) : {(2 - phase)*vdd}
+bph1b ph1b_s 0 v = time < {thold} ? v(ph1b_c) : {(phase - 1)*vdd}
+bph1d ph1d_s 0 v = time < {thold} ? v(ph1d_c) : {(2 - phase)*vdd}
+bph1db ph1db_s 0 v = time < {thold} ? v(ph1db_c) : {(phase - 1)*vdd}
+bph2 ph2_s 0 v = time < {thold} ? v(ph2_c) : {(phase - 1)*vdd}
+bph2b ph2b_s 0 v = time < {thold} ? v(ph2b_c) : {(2 - phase)*vdd}
+bph2d ph2d_s 0 v = time < {thold} ? v(ph2d_c) : {(phase - 1)*vdd}
+bph2db ph2db_s 0 v = time < {thold} ? v(ph2db_c) : {(2 - phase)*vdd}
+bph2t ph2t_s 0 v = time < {thold} ? v(ph2t_c) : {(phase - 1)*vdd}
+bd d_s 0 v = time < {thold} ? v(d_c) : 0
+bdb db_s 0 v = time < {thold} ? v(db_c) : {vdd}
+rph1 ph1_s ph1 50
+rph1b ph1b_s ph1_b 50
+rph1d ph1d_s ph1d 50
+rph1db ph1db_s ph1d_b 50
+rph2 ph2_s ph2 50
+rph2b ph2b_s ph2_b 50
+rph2d ph2d_s ph2d 50
+rph2db ph2db_s ph2d_b 50
+rph2t ph2t_s ph2t 50
+rd d_s d 50
+rdb db_s d_b 50
+
+* clear for the first clocks, released inside ph1 and off the step grid
+vclr clr_s 0 pulse({vdd} 0 {nclear*tclk+tclk/4+0.013n} {edge} {edge} 1 2)
+rclr clr_s clr 50
+vclrb clrb_s 0 pulse(0 {vdd} {nclear*tclk+tclk/4+0.013n} {edge} {edge} 1 2)
+rclrb clrb_s clr_b 50
+
+* resonator phases, idle in narrow mode, derived from the main phases as in ota1_loop
+bgph1 gph1_s 0 v = {mode} * v(ph1_s)
+rgph1 gph1_s gph1 50
+bgph1b gph1b_s 0 v = {vdd} - {mode} * ({vdd} - v(ph1b_s))
+rgph1b gph1b_s gph1_b 50
+bgph2 gph2_s 0 v = {mode} * v(ph2_s)
+rgph2 gph2_s gph2 50
+bgph2b gph2b_s 0 v = {vdd} - {mode} * ({vdd} - v(ph2b_s))
+rgph2b gph2b_s gph2_b 50
+vgdis gdis_s 0 {vdd-mode*vdd}
+rgdis gdis_s gdis 50
+
+* span of the run, read back by the control block
+vtstop tstop_n 0 {tstop}
+rtstop tstop_n 0 1meg
+vthold thold_n 0 {thold}
+rthold thold_n 0 1meg
+
+* step sources with 50 ps edges, at 0 v through the clocked start
+* they sit where ota1_loop injects its ac voltage, so the step closes exactly the loop of the ac figure.
+* they have no series resistance, because with the input pair's gate capacitance a resistor there
+* would put a pole of its own in the loop. a step into the summing node through a capacitor was
+* tried first, and its response was ruled by the kick that ci1 passes straight to the output
+vgatep gatep sump pulse(0 {vgate} {tgate} 50p 50p {40n-50p} 1)
+vgaten gaten sumn pulse(0 {-vgate} {tgate} 50p 50p {40n-50p} 1)
+
+* input at vcm through 100 ohm per side
+rinp vcm inp 100
+rinn vcm inn 100
+
+* sampler and dac, the first integrator's own cells
+xsampler inp inn platep platen topp topn vcmi ph1 ph1_b ph1d ph1d_b vdda vssa quivra_sampler
+xdac platep platen d d_b ph2d ph2d_b vrefp vrefn vdda vssa vddd vssd quivra_refswitch
+
+* from here to the resonator as in the first integrator, with the amplifier's inputs behind the gate step
+xtransp sumn ph2t topp vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtransn sump ph2t topn vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+xcip1 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcip2 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcip3 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcip4 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcin1 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcin2 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcin3 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcin4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+xdut gatep gaten v1p v1n vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda_ota vssa quivra_ota1
+
+xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclroutn v1p clr v1n vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclroutp v1p clr_b v1n vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* resonator as in the first integrator, v2 at vcm
+xcgp gsp grp sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xcgn gsn grn sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xgsamppn vcm gph1 gsp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsamppp vcm gph1_b gsp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgsampnn vcm gph1 gsn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsampnp vcm gph1_b gsn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgtopp grp gph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgtopn grn gph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgrefpn gsp gph2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgrefpp gsp gph2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgrefnn gsn gph2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgrefnp gsn gph2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgretp grp gph2 sump vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgretn grn gph2 sumn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdissp gsp gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdisrp grp gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdissn gsn gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdisrn grn gdis vcmi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+cwire_topp topp vssa 20f
+cwire_topn topn vssa 20f
+cwire_sump sump vssa 15f
+cwire_sumn sumn vssa 15f
+cwire_v1p v1p vssa 30f
+cwire_v1n v1n vssa 30f
+cwire_gsp gsp vssa 2f
+cwire_gsn gsn vssa 2f
+cwire_grp grp vssa 2f
+cwire_grn grn vssa 2f
+
+* second integrator's input branch as in its cell, loading v1 in ph1
+* its summing node is stood in by vcmi
+xin2pn v1p ph1d plate2p vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin2pp v1p ph1d_b plate2p vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin2nn v1n ph1d plate2n vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin2np v1n ph1d_b plate2n vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcs2p plate2p top2p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcs2n plate2n top2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xtop2p top2p ph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtop2n top2n ph1 vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdac2 plate2p plate2n d d_b ph2d ph2d_b vrefp vrefn vdda vssa vddd vssd quivra_refswitch
+xtrans2p vcmi ph2t top2p vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtrans2n vcmi ph2t top2n vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cwire_plate2p plate2p vssa 10f
+cwire_plate2n plate2n vssa 10f
+cwire_top2p top2p vssa 8f
+cwire_top2n top2n vssa 8f
+
+* start the first stage near the replica level, the outputs at vcm and the cmfb nodes near their levels
+.ic v(xdut.o1p)=0.68 v(xdut.o1n)=0.68 v(v1p)={vcm} v(v1n)={vcm} v(xdut.cm1)=0.74 v(xdut.cm2)=0.58
+
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let tstop = @vtstop[dc]
+let tstart = @vthold[dc] - 2n
+save v(v1p) v(v1n) v(gatep) v(gaten) v(sump) v(sumn) v(ph1) v(ph2)
+* 47 ps keeps the clock edges off a whole number of maximum steps, where the run can stall
+tran 47p $&tstop $&tstart
+let vout = v(v1p) - v(v1n)
+let vcmout = (v(v1p) + v(v1n))/2
+let vin = v(gatep) - v(gaten)
+let vgate = v(gatep) - v(sump) - v(gaten) + v(sumn)
+let ph1 = v(ph1)
+let ph2 = v(ph2)
+wrdata step.txt vout vcmout vin vgate ph1 ph2
+.endc
+.end

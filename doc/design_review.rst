@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by hand calculation and behavioural loop runs only. The table keeps each finding, the fix taken into the design and what covers it in this project. Cases R13 to R15 came from a second reading of the plan and the specification, with nothing simulated. Cases R16 to R19 came from a reading of the first transistor cut's netlists and of the waveforms of its sign-off run, and R20 to R22 from a reading of the revised plan against the corners by hand calculation from the project's gm/ID tables.
+The plan was reviewed before any circuit was designed, by hand calculation and behavioural loop runs only. The table keeps each finding, the fix taken into the design and what covers it in this project. Cases R13 to R15 came from a second reading of the plan and the specification, with nothing simulated. Cases R16 to R19 came from a reading of the first transistor cut's netlists and of the waveforms of its sign-off run, and R20 to R22 from a reading of the revised plan against the corners by hand calculation from the project's gm/ID tables. R23 to R26 and R30 came from a reading of the netlists, waveforms and notes of the whole specification's first sign-off run, and R27 to R29 from a reading of the revised plan and the next work by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - medium
      - An AC bench of the phase-2 configuration reads gain and margins at an operating point the circuit never has.
      - Two-step loop benches (clocked transient, then AC with floating nodes held at their settled voltages), operating point within 5 mV.
-     - ota1_loop and ota2_loop print op_match_mv (1.5 mV at tt in wide mode, run build/run_main/ota1_tt_m1). The loop is broken by a series voltage and a shunt current injected together, which keeps the summing node's own capacitance in the loop. The transient step cross-check of phase margin is not built yet.
+     - ota1_loop and ota2_loop print op_match_mv (1.5 mV at tt in wide mode, run build/run_main/ota1_tt_m1). The loop is broken by a series voltage and a shunt current injected together, which keeps the summing node's own capacitance in the loop. The transient step cross-check (``make ota-step``, doc/ota_step_crosscheck.rst) agrees within 2.2 deg for the second OTA in ph2 at ff_hot in narrow mode, where the step is close to a two-pole response. In ph1 it reads 5 to 16 deg above the ac margin (7.8 deg below for the first OTA at ss_cold in narrow mode), because 0.42 to 0.61 of the step passes Ci straight to the output and the first OTA's loop is far from two-pole. At ss_cold in wide mode the first OTA's ph1 loop has 7.0 dB of gain margin, which stands on the pending list.
    * - R7
      - medium
      - A dc input cannot tell a correct resonator from a reversed one or one enabled in the wrong mode.
@@ -121,3 +121,43 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - Against the settled step, settle_ns cannot see a static error, and a clipping error is nonlinear, so one step cannot give the model its a1 and b1.
      - int1_settle runs the full and the half step and prints each step's transfer error against Cs1/Ci1 times the sampled input less the DAC level, and the full step's shortfall against twice the half step.
      - int1_settle at every corner in the sign-off run of commit a4a096a: the full step transfers 2.98 to 3.90% more than the ideal step and the half step 2.65 to 4.00% more, and the full step is within 0.33% of twice the half step (-0.32 to +0.32%), inside the 0.5% that would be a design failure. Most of the excess is the extracted sampler's 57 fF between the plates of each Cs1 unit beside the MIM device, which the schematic Ci1, not drawn, does not carry.
+   * - R23
+     - medium
+     - Full-swing lines pass their rails at every edge, so some terminal pair always exceeds the supply in a transient with real edges. The best figure, 1.024 at ss_cold, is set by the sampler's weakly held internal nodes and the reference switch multiplexer.
+     - terminal_stress is out of reach after three recorded attempts and stays printed as unmet with its best figure. The internal nodes are brought toward the lines' own excursion.
+     - doc/notes, terminal stress floor: the lines stay within 7.1 mV of the rails in the sampler bench, a floor of about 1.004. Larger hold capacitors and pull-downs in the sampler and 20 fF on the reference switch multiplexer's internal nodes bring the best figure from 1.024 to 1.017 at ss_cold (runs build/run_stress/try_v6_*), with every other sampler row met. The boosted gate and casn at the switch's turn-on set it now.
+   * - R24
+     - medium
+     - The first OTA's noise held on Ci1 is about five times the thermal budget, so the stretch row reaches 80 dB only at ss_hot.
+     - The per-device noise summary on the differential output at ss_cold, then the first-stage loads at a lower gm than the input pair.
+     - Open. It is taken with the work that readies both OTAs for layout. sndr_narrow_stretch is printed at every corner.
+   * - R25
+     - low
+     - A bias step during clear moves both integrators' output common modes, and only tt had been run.
+     - Clear must outlast the recovery at every corner in both directions of the mode change.
+     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that.
+   * - R26
+     - high
+     - A sign-off took 94 minutes on 8 cores, the 24 whole-modulator runs each twice their time before the logic was in the loop.
+     - A budget of 30 minutes on 8 cores, met by step counts and block simulations, never by dropping a row, corner, sample or fault.
+     - With an event-driven instance in the circuit ngspice lowers trtol to 1. mod_dc now sets xtrtol to 7, which halves its time points (doc/notes, whole-modulator run time with the event-driven logic). The model and agree benches run their block simulations side by side and the comparator at 100 ps steps. Each bench's run time before and after, and the whole run's, are in doc/signoff_time.rst.
+   * - R27
+     - high
+     - Magic extracts every drawn unit as its own device, which would double each whole-modulator run once the OTAs are drawn.
+     - The simulated netlist merges identical parallel units back under m through each configuration's extracted key.
+     - Open, with the OTA layouts.
+   * - R28
+     - high
+     - The first OTA's margins are thin for a layout's wiring (57.85 deg at ff_hot narrow, 58.7 at ss_cold wide).
+     - Floorplan wire estimates in the schematic and the compensation re-centred for at least 58 deg.
+     - Open, with the work that readies both OTAs for layout.
+   * - R29
+     - medium
+     - The replica and load-diode units that the OTAs copy sit in quivra_bias, which an OTA layout cannot place beside the devices they copy.
+     - The units move into each OTA's own subcircuit.
+     - Open, with the work that readies both OTAs for layout.
+   * - R30
+     - high
+     - The noise held on Ci1 at ss_cold is 3.7 (narrow) and 7.9 (wide) times its tt value, from the bias block's tail reference chain.
+     - Trace the path at ss_cold in both modes and cut it where it lies.
+     - Open, with the work that readies both OTAs for layout.

@@ -309,3 +309,33 @@ and cg1 within 4.2 mV of vb_load. cg2 stays within 10 mV of vb_pload in 23 of th
 and reaches -15.0 mV in the first OTA and -14.0 mV in the second. The first mismatch run, with 40% of the first-stage loads under feedback and two-unit
 load diodes, gave 0.83 to 1.42 of nominal and up to 55 mV on cg2 in the first OTA
 (build/run_ota/mismatch_e5).
+
+Second-stage control offset over mismatch
+-----------------------------------------
+
+The same eight samples were run again into build/run_stress/mismatch (signoff sim
+signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at mode=0,1 -j 2), and every
+figure of the table above came out the same. The table below takes, for each OTA and mode, the
+sample whose cg2 sits farthest from vb_pload, and gives its operating point in the phase where
+that offset is largest. In every case that is ph1. The output common mode is the mean of the
+two second-stage nfets' drain-source voltages in the held operating point, which matches the
+transient within 1 mV. The saturation margin is the smallest over every OTA device in that phase,
+and the i2 ratio is the second stage's current against nominal in that phase. The nominal run
+at tt is given in brackets.
+
+==== ==== ====== ====== ================== ================== ===================
+ota  mode sample cg2 mV output cm V        margin mV, device  i2 ratio
+==== ==== ====== ====== ================== ================== ===================
+ota1 0    6      -15.0  0.878 (0.888)      190 xinp (199)     1.047 (1.060)
+ota1 1    6      -10.4  0.886 (0.897)      171 xinn (181)     1.026 (1.019)
+ota2 0    7      -14.0  0.868 (0.881)      155 xinp (169)     1.201 (1.050)
+ota2 1    7      -13.8  0.875 (0.889)      164 xinp (178)     1.199 (1.047)
+==== ==== ====== ====== ================== ================== ===================
+
+At the worst sample the output common mode sits 10 to 14 mV below the nominal run's and 22 to
+33 mV below vcm, and the smallest saturation margin stays on the input pair, at least 155 mV
+against the 50 mV that the plan requires. In the second OTA the sample with the largest offset
+is also the one with the largest second-stage current, 1.201 of nominal, 0.1% outside the 20%
+band. In the first OTA the sample with the largest offset carries 1.047 of nominal, less than the
+nominal run in that phase. Every gain and margin
+row is met in each of these samples.

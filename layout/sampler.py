@@ -169,7 +169,7 @@ def side(x, s):
         ("main", plate, g, io, 20, 0.15),
         ("bot", cbot, g, io, 4, 0.15),
         ("nga", cbot, g, ng, 1, 0.15),
-        ("ngb", cbot, "ph1d", ng, 1, 0.15),
+        ("ngb", cbot, "ph1d", ng, 2, 0.15),
     ])
     x = gap(x, 6)
     x = group(x, "iso", cas, [
@@ -189,14 +189,14 @@ def side(x, s):
     x = group(x, "sub", "vssa", [
         ("dis", "vssa", hold, cbot, 12, 0.15),
         ("drop", "vssa", "ph1d_b", cbot, 8, 0.15),
-        ("holdn", holdmid, "ph1d", hold, 0.42, 0.15),
-        ("holdr", holdmid, "vdda", "vssa", 0.42, 0.3),
+        ("holdn", holdmid, "ph1d", hold, 0.84, 0.15),
+        ("holdr", holdmid, "vdda", "vssa", 0.84, 0.3),
         ("off", "vssa", "ph1d_b", cas, 4, 0.15),
     ])
     x = gap(x, 2.4)
 
     # the hold capacitor goes first, which keeps the boost capacitor's plates away from holdp
-    x = gap(mim(x, 3, hold, "vssa"), 3)
+    x = gap(mim(x, 6, hold, "vssa"), 3)
     x = gap(mim(x, 15.4, ctop, cbot), 3)
     return x
 

@@ -8,10 +8,12 @@ corner and the power fault reruns mod_dc at tt in wide mode. Every run is one ng
 on one thread.
 
 Each bench prints ngspice's ``rusage`` figures after its transient: time points (accepted and
-rejected), Newton iterations and analysis time. The analysis time is CPU time, and it grows
-with the load on the machine, because its eight cores share their execution units in pairs.
-The same deck read 266 s alone and 328 s with twelve other runs beside it. Time points and
-iterations do not depend on the load, so they are the figures to compare.
+rejected), Newton iterations and analysis time. The analysis time grows with the load on the
+machine. The same deck read 266 s with four other runs beside it and 328 s with twelve, and in
+the whole sign-off run below the analysis times add up to 488 minutes against 314 CPU-minutes
+from ``time``, so they are not CPU time alone. Time points and iterations do not depend on the
+load, so they are the figures to compare between runs. The CPU columns below are analysis
+times.
 
 Per run at tt
 -------------
@@ -23,7 +25,7 @@ and base_c (comparator). The runs after were taken in the lead's work tree at co
 the run. Four to twelve other ngspice runs shared the machine during each.
 
 ================================ ====== ============== =========== ============== ===========
-bench                            runs   points before  CPU before  points after   CPU after
+bench                            runs   points before  time before points after   time after
 ================================ ====== ============== =========== ============== ===========
 mod_dc, narrow                   9      157,762        606 s       83,271         266 s
 mod_dc, wide                     9      159,289        597 s       77,909         260 s
@@ -84,3 +86,38 @@ work tree). Its bitstream matches the xtrtol run in narrow mode and the trtol 1 
 mode, so the single decisions that differ between the three are the numerics' own spread, one
 count of the 256 in the mean. Power spreads by 0.14% and start-up not at all. The whole-modulator
 rows keep margins of 1.2% FS (dc), 2.9 us (start-up) and 1.7 mW (power) against that spread.
+
+Whole sign-off
+--------------
+
+``time .ci/run`` on a fresh clone of commit 53e5866, with an empty HOME and CI=true and no
+other work on the machine, took 41.8 minutes of wall time and 314.5 CPU-minutes (312.1 user,
+2.4 system), against 87.7 minutes and 521 CPU-minutes for the same command on commit ac9fe05.
+The modulator's spec check took 34.7 minutes and its three faults 6.7 minutes, and the
+sampler's configuration ran beside it on three cores and took under 4 minutes. The pytest
+cases took 23 s.
+
+=================================== ====== ============ ===================
+bench, in the run of 53e5866        runs   time points  analysis time, min
+=================================== ====== ============ ===================
+agree (whole modulator and blocks)  56     2,360,964    215.7
+mod_dc                              16     1,274,044    81.6
+model                               40     1,278,752    81.6
+faults (mod_dc at tt, model x 4)    41     1,359,513    36.2
+int1_settle                         4      643,684      30.6
+sampler, modulator's configuration  12     953,183      23.1
+sampler, sampler's configuration    4      316,538      8.0
+ota1_loop and ota2_loop             16     470,587      11.5
+=================================== ====== ============ ===================
+
+The runs column counts ngspice runs. The agree bench is the last of the locked rows, so its
+eight runs start together once the mod_dc runs have ended, each with four ngspice processes,
+and its analysis times are those of a machine loaded four times over. By time points the 24
+whole-modulator runs take 1.9 million of the 8.7 million, and the model and agree benches' block
+simulations 3.0 million, each point of a block bench being much cheaper than one of the whole
+modulator.
+
+The 30 minutes are not reached. What remains is the whole-modulator floor of about 260 s of
+analysis time a run (24 runs and the power fault's one), the block simulations that the model
+and agree benches repeat at every corner and mode (the sampler bench alone is 80,000 points of
+each), and the fault phase, which signoff runs after the spec check, one fault after another.

@@ -19,33 +19,33 @@ Quivra is a fully differential, second-order, single-bit switched-capacitor delt
 
 ## Status and results
 
-Every block exists: the analog blocks as hand-written SPICE subcircuits, the bootstrapped sampler with its sampling capacitors drawn by layout/sampler.py and signed off extracted in a configuration of its own (signoff/sampler.toml), the control logic as synthesisable SystemVerilog taken through the stock OpenROAD flow, and the real-number model of the loop in SystemVerilog. The whole-circuit benches simulate the extracted sampler, and the whole modulator runs the control logic's synthesised netlist through ngspice's d_cosim with kit buffer cells on its outputs. Every row of the specification is met at tt, ss_cold, ss_hot and ff_hot in both modes and over the mismatch samples, except terminal stress, which misses by 2.4% after three recorded attempts. The stretch row, 80 dB at OSR 128 on the model, is reached only at ss_hot (77.0 to 80.4 dB over the corners). The model's SNDR figures take thermal noise from .noise estimates, because ngspice's devices are silent in transient and it has no periodic noise analysis. Everything unmet stands in `signoff/pending` with its figure and reason.
+Every block exists: the analog blocks as hand-written SPICE subcircuits, the bootstrapped sampler with its sampling capacitors drawn by layout/sampler.py and signed off extracted in a configuration of its own (signoff/sampler.toml), the control logic as synthesisable SystemVerilog taken through the stock OpenROAD flow, and the real-number model of the loop in SystemVerilog. The whole-circuit benches simulate the extracted sampler, and the whole modulator runs the control logic's synthesised netlist through ngspice's d_cosim with kit buffer cells on its outputs. Every row of the specification is met at tt, ss_cold, ss_hot and ff_hot in both modes and over the mismatch samples, except terminal stress, which misses by 1.7% after four recorded attempts. The stretch row, 80 dB at OSR 128 on the model, is reached only at ss_hot (77.4 to 80.4 dB over the corners). The model's SNDR figures take thermal noise from .noise estimates, because ngspice's devices are silent in transient and it has no periodic noise analysis. Everything unmet stands in `signoff/pending` with its figure and reason.
 
-Every figure in the table is from one run, `.ci/run` on a fresh clone of commit b4fdf98, described below the table. Each is the worst figure of its row over the corners, modes and samples, and the Source column says whether it comes from the model, the schematic (with the extracted sampler) or the extracted layout; the logic's rows come from its RTL bench and its routed netlist. The table is printed by `python3 tools/results_table.py RUN LABEL --markdown`, and doc/results.rst is the same table for the datasheet.
+Every figure in the table is from one run, `.ci/run` on a fresh clone of commit 53e5866, described below the table. Each is the worst figure of its row over the corners, modes and samples, and the Source column says whether it comes from the model, the schematic (with the extracted sampler) or the extracted layout; the logic's rows come from its RTL bench and its routed netlist. The table is printed by `python3 tools/results_table.py RUN LABEL --markdown`, and doc/results.rst is the same table for the datasheet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| sampler_sfdr_extracted | at least 76 dB | 99.44 | ss_hot | extracted |
-| sampler_sfdr | at least 76 dB | 99.44 | ss_hot | extracted sampler |
-| sampler_sfdr_mismatch | at least 76 dB | 130.3 | tt sample 6 | extracted sampler |
-| terminal_stress | at most 1 x vdd | 1.024 (unmet) | ss_cold | extracted sampler |
+| sampler_sfdr_extracted | at least 76 dB | 100.1 | ss_hot | extracted |
+| sampler_sfdr | at least 76 dB | 100.1 | ss_hot | extracted sampler |
+| sampler_sfdr_mismatch | at least 76 dB | 130.2 | tt sample 3 | extracted sampler |
+| terminal_stress | at most 1 x vdd | 1.017 (unmet) | ss_cold | extracted sampler |
 | ota1_gain | at least 60 dB | 63 | ff_hot mode=1 | schematic, extracted sampler |
-| ota1_pm | at least 55 deg | 57.85 | ff_hot mode=0 | schematic, extracted sampler |
+| ota1_pm | at least 55 deg | 57.88 | ff_hot mode=0 | schematic, extracted sampler |
 | ota1_cm_pm | at least 45 deg | 91.89 | ss_hot mode=1 | schematic, extracted sampler |
-| ota2_gain | at least 60 dB | 63.32 | ff_hot mode=1 | schematic, extracted sampler |
+| ota2_gain | at least 60 dB | 63.31 | ff_hot mode=0 | schematic, extracted sampler |
 | ota2_pm | at least 55 deg | 61.74 | ff_hot mode=1 | schematic, extracted sampler |
 | ota2_cm_pm | at least 45 deg | 96.74 | ss_hot mode=0 | schematic, extracted sampler |
-| int1_settling | at most 9 ns | 8.45 | ff_hot | schematic, extracted sampler |
-| function_typical | at most 2 % FS | 0.7812 | tt mode=0 | schematic, extracted sampler |
-| dc_quarter_scale | at most 2 % FS | 0.7812 | tt mode=0 | schematic, extracted sampler |
-| dc_quarter_scale_mismatch | at most 2 % FS | 1.562 | tt mode=1 sample 1 | schematic, extracted sampler |
+| int1_settling | at most 9 ns | 8.516 | ff_hot | schematic, extracted sampler |
+| function_typical | at most 2 % FS | 0 | tt mode=0 | schematic, extracted sampler |
+| dc_quarter_scale | at most 2 % FS | 0.7812 | ss_cold mode=0 | schematic, extracted sampler |
+| dc_quarter_scale_mismatch | at most 2 % FS | 0.7812 | tt mode=1 sample 2 | schematic, extracted sampler |
 | startup | at most 5 us | 2.094 | tt mode=0 | schematic, extracted sampler |
-| power_wide | at most 7 mW | 4.417 | tt mode=1 | schematic, extracted sampler |
-| power_narrow | at most 4.5 mW | 2.733 | tt mode=0 | schematic, extracted sampler |
-| sndr_narrow | at least 74 dB | 77.03 | ss_cold | model, block parameters from schematic blocks and the extracted sampler |
-| sndr_wide | at least 56 dB | 57.82 | tt | model, block parameters from schematic blocks and the extracted sampler |
-| sndr_narrow_stretch | at least 80 dB | 77.03 (unmet), stretch | ss_cold | model, block parameters from schematic blocks and the extracted sampler |
-| model_agreement | at most 1 % FS | 0.06056 | ss_hot mode=1 | model against schematic blocks and the extracted sampler |
+| power_wide | at most 7 mW | 4.438 | tt mode=1 | schematic, extracted sampler |
+| power_narrow | at most 4.5 mW | 2.745 | tt mode=0 | schematic, extracted sampler |
+| sndr_narrow | at least 74 dB | 77.42 | ss_cold | model, block parameters from schematic blocks and the extracted sampler |
+| sndr_wide | at least 56 dB | 57.69 | ss_cold | model, block parameters from schematic blocks and the extracted sampler |
+| sndr_narrow_stretch | at least 80 dB | 77.42 (unmet), stretch | ss_cold | model, block parameters from schematic blocks and the extracted sampler |
+| model_agreement | at most 1 % FS | 0.03634 | ss_hot mode=1 | model against schematic blocks and the extracted sampler |
 | control_bench | at most 0 | 0 | tt | RTL in Icarus |
 | control_reset | at most 0 | 0 | tt | RTL in Icarus |
 | control_setup_slow | at least 0 ns | 3.976 | tt | routed netlist in OpenSTA |
@@ -54,9 +54,11 @@ Every figure in the table is from one run, `.ci/run` on a fresh clone of commit 
 | control_hold_fast | at least 0 ns | 0.0973 | tt | routed netlist in OpenSTA |
 | control_route | at most 0 | 0 | tt | routed netlist in OpenSTA |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit b4fdf98 with an empty HOME and CI=true (2026-12-23). It ended with SIGNOFF PASS for signoff/sampler.toml and SIGNOFF OPEN for signoff/quivra.toml, whose only failing item is the pending terminal_stress, with all four faults caught, and took 94.4 minutes of wall time on 8 cores, well past the 30 minutes that CI aims at. Of that, the modulator's spec check took 64.5 minutes and its three faults 27.7 minutes, most of it the resonator fault, which reruns the model bench at every corner. Each whole-modulator run (mod_dc) took 600 to 741 s of ngspice analysis time, 620 s at ss_cold in narrow mode, about twice the 307 s of the same run before the control logic was in the loop: the event-driven logic's bridges cut the transient's step at each of their events and double its time points (a shortened run of 90 clocks at tt went from 24,264 to 47,932 time points, doc/notes, whole-modulator run time with the event-driven logic). The model bench took 778 to 853 s a corner, of which about 760 s are its block simulations (the comparator bench alone 235 s) and 20 s the model's 23 levels in both modes. The agree bench took about 25 minutes a corner and mode, a whole-modulator run and one mode's block simulations. The flow took 64 s for 82 cells. The block figures behind each row, the corner records that the design review names and the crossings are in doc/corner_records.rst, doc/ota_operating_points.rst and doc/crossings.rst, and the datasheet is doc/datasheet.rst.
+Every figure in the table comes from `.ci/run` on a fresh clone of commit 53e5866 with an empty HOME and CI=true (2026-12-23). It ended with SIGNOFF PASS for signoff/sampler.toml and SIGNOFF OPEN for signoff/quivra.toml, whose only failing item is the pending terminal_stress, with all four faults caught. `time .ci/run` gave 41.8 minutes of wall time and 314.5 CPU-minutes (user plus system), against 87.7 minutes and 521 CPU-minutes on commit ac9fe05, so the 30 minutes that CI aims at are not reached. The modulator's spec check took 34.7 minutes and its three faults 6.7 minutes, and the sampler's configuration ran beside it. The main gain is in the whole-modulator runs: with an event-driven instance in the circuit ngspice lowers its truncation tolerance to 1, and mod_dc now sets xtrtol to 7, ngspice's own default, which halves their time points (266 s of analysis time at tt in narrow mode against 606 s; doc/notes, whole-modulator run time with the event-driven logic). The model and agree benches run their block simulations side by side, with the comparator at 100 ps steps. doc/signoff_time.rst has each bench's time before and after, the tighter run that checks the tolerance change, and the breakdown of what remains. The block figures behind each row, the corner records that the design review names and the crossings are in doc/corner_records.rst, doc/ota_operating_points.rst and doc/crossings.rst, and the datasheet is doc/datasheet.rst; the corner records there come from earlier runs that they name.
 
-Four planted faults guard the work, each a patch that signoff applies to a copy. The circuit fault tests/faults/ota1_cmfb_reference_vcm.patch takes the first OTA's first-stage common-mode reference from vcm, and power_wide catches it (11.7 mW against 7). The circuit fault tests/faults/resonator_return_reversed.patch returns the resonator's Cg to its own side, so g changes sign, and the model's sndr_wide catches it at every corner (g of -0.0066 to -0.0070 and 50.2 to 50.4 dB against 56 in that run). The layout fault tests/faults/sampler_layout_missing_unit.patch draws one positive Cs1 unit as a dummy, and LVS catches it. The logic fault tests/faults/control_output_register_rising.patch moves the output register to the rising clk, and control_sim catches it (174 failures).
+`signoff run --release` was run once on each configuration at 53e5866 after that run. The sampler's ended `SIGNOFF PASS sampler: 6 passed; not applicable: lef, rebuilt, goals`. The modulator's ended `SIGNOFF FAIL quivra (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, its only error `out_of_reach of terminal_stress: there is no file doc/notes/clock-driver-overshoot.rst, attempt 1: ...`: signoff reads each of the locked row's three out_of_reach entries as the path of a record file, and the locked entries hold a path followed by words, so the release cannot let the row stand until the lock's entries name record files. Every other pending row is stated in `signoff/pending` with its reason.
+
+Four planted faults guard the work, each a patch that signoff applies to a copy. The circuit fault tests/faults/ota1_cmfb_reference_vcm.patch takes the first OTA's first-stage common-mode reference from vcm, and power_wide catches it (11.7 mW against 7). The circuit fault tests/faults/resonator_return_reversed.patch returns the resonator's Cg to its own side, so g changes sign, and the model's sndr_wide catches it at every corner (50.09 to 50.33 dB against 56 in that run). The layout fault tests/faults/sampler_layout_missing_unit.patch draws one positive Cs1 unit as a dummy, and LVS catches it. The logic fault tests/faults/control_output_register_rising.patch moves the output register to the rising clk, and control_sim catches it (174 failures).
 
 ## Tools
 
@@ -69,15 +71,16 @@ Python 3 with NumPy and pytest runs the measurement code and its tests, and gdst
 | Command | What it does |
 |---|---|
 | `make modulator` | the whole modulator at typical in both modes, printing the bitstream mean error, start-up time and power |
-| `make test` | the sampler's GDS and the control logic's netlist for d_cosim, the project's own tests, then `signoff run` whole on signoff/sampler.toml and signoff/quivra.toml |
-| `make signoff` | the same builds and both sign-off runs, without the tests |
+| `make test` | the sampler's GDS and the control logic's netlist for d_cosim, the project's own tests, then `make signoff` |
+| `make signoff` | the same builds, then `signoff run` whole on signoff/sampler.toml (on three cores, its log printed at the end) beside signoff/quivra.toml |
 | `make gds` | writes build/gds/quivra_sampler.gds from layout/sampler.py |
 | `make layout` | the GDS and its picture, doc/plots/sampler_layout.png |
 | `make blocks` | every block bench at typical |
 | `make ota-mismatch` | both OTA loop benches over 8 fixed-seed mismatch samples at tt in both modes |
 | `make control-cosim` | synthesises quivra_control with Yosys on the kit's cells and compiles the netlist for d_cosim (build/control) |
 | `make hysteresis-sweep` | the model's peak SNDR in both modes with 0, 5, 10 and 20 mV of comparator hysteresis, from given parameter files |
-| `make mode-switch` | the whole modulator at tt with a mode change in the middle of the run (tools/mode_switch.toml) |
+| `make mode-switch` | the whole modulator with a mode change in the middle of the run (tools/mode_switch.toml), at MODE_SWITCH_CORNER (tt) from narrow to wide, or wide to narrow with MODE_SWITCH_DIRECTION=wide-to-narrow |
+| `make ota-step` | both OTAs' closed-loop steps beside their loop benches at ss_cold and ff_hot in both modes (tools/ota_step.toml, doc/ota_step_crosscheck.rst) |
 | `make plots` | the datasheet's plots from a sign-off run's folders, by tools/plots.py |
 | `make ron` | the switch Ron sweep at tt, ss_cold and ss_hot, written to tools/tables/ron_*.csv |
 | `make tables` | rebuilds the gm/ID tables and the inverter delay tables in tools/tables |

@@ -16,7 +16,7 @@ xinv_lop_p lop lop_in vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 
 xmux_lon_n lon_in d ph2d_b vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmux_lon_p lon_in d_b ph2d_b vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmux_lon_up lon_in d vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap_lon_in lon_in vssd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcap_lon_in lon_in vssd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as lop_in
 xinv_lon_n lon lon_in vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_lon_p lon lon_in vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

@@ -135,3 +135,11 @@ close to the 0.30 V here. Its larger dip was not reproduced, since that bench's 
 is not on record. On a mode change the first integrator's differential is only 36 to 66 mV at
 the start of clear in the mode_switch runs, so this part adds little to the bias step's
 excursion.
+
+Bench fix
+---------
+
+The first runs of int1_clear with vcmi held put the diagnostic capacitor's far plate at 0.04 V
+instead of vcmi's settled level, so they pulled vcmi down rather than holding it. The far plate
+now ramps with the supply to vcmi_level, and the four int1_clear runs were all made again
+together (build/run_modeswitch/clear_ss_cold_*).

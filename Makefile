@@ -57,6 +57,11 @@ layout: gds
 ota-mismatch: gds
 	signoff sim $(CONFIG) ota1_loop ota2_loop --corner tt --samples 8 --at mode=0,1 -j $(JOBS) --out build/ota-mismatch
 
+# the first ota's noise held on ci1 with its per-device summary, every corner and both modes
+.PHONY: noise-summary
+noise-summary: gds
+	signoff sim tools/noise.toml ota1_noise --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at mode=0,1 -j $(JOBS) --out build/noise-summary
+
 # the control logic's synthesised netlist, compiled for ngspice's d_cosim with the kit's cell models
 control-cosim: build/control/quivra_control_cosim.vvp
 

@@ -9,8 +9,10 @@ xinp o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.
 xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
 * first-stage loads, 30 units per side, all under common-mode feedback
-xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
-xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
+* long narrow units run at about 0.27 v of overdrive, which halves their gm against the input pair's and
+* with it their share of the noise held on ci1
+xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=30 m=30
+xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=30 m=30
 
 * second stage, 55 replica units, and its pfet loads, 56 units of the load diode
 * the extra load unit and a common-mode share above half centre cg2 on vb1_pload over the corners and modes

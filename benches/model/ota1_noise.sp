@@ -8,7 +8,8 @@ quivra ota1_noise: first ota's noise held on ci1 in its integrator's ph2 configu
 .param nclear = 12
 
 * supplies, references and bias
-* both references sit at vcm, so every plate sees vcm in both phases and the integrator holds its state
+* both references sit at vcm in the transient, so every plate sees vcm in both phases and the integrator
+* holds its state. the held ph2 configuration puts them back at their own levels (see below)
 vvdda vdda 0 {vdd}
 vvota vdda_ota 0 {vdd}
 vvssa vssa 0 0
@@ -28,9 +29,13 @@ vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
 xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
 
-* clock period, read back by the control block
+* clock period and reference levels, read back by the control block
 vtclk tclk_n 0 {tclk}
 rtclk tclk_n 0 1meg
+vlevp levp 0 {vrefp}
+rlevp levp 0 1meg
+vlevn levn 0 {vrefn}
+rlevn levn 0 1meg
 
 * phases, ph1 first, 100 ps edges through 50 ohm
 * starting in ph1 with clear asserted puts every capacitor plate on a driven node at time zero
@@ -250,6 +255,13 @@ end
 foreach source vph1 vph1d vph2b vph2db vclr
   alter $source dc = 0
 end
+* references at their own levels, as the plates see them in ph2. at vcm the nfet switch to vrefn is
+* nearly off at ss_cold, which leaves one plate floating and turns the tail's common-mode noise into
+* differential noise across ci1
+let refp = @vlevp[dc]
+let refn = @vlevn[dc]
+alter vvrefp dc = $&refp
+alter vvrefn dc = $&refn
 let hold0 = held[0]
 let hold1 = held[1]
 let hold2 = held[2]
@@ -345,5 +357,9 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata ota1_noise.txt onoise_spectrum
+
+* per-device summary over the whole band, for quivra.noise_summary
+noise v(ci_noise) vinjp dec 20 1k 10g 1000
+print all
 .endc
 .end

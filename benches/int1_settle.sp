@@ -10,15 +10,14 @@ quivra int1_settle: first integrator's full and half steps in wide mode, against
 .param kstep = 30
 .param vin = 0.5
 
-* step controls, altered between the four runs
-* vstep is the differential input sampled in the step's ph1: 0.5 gives the full 0.5 v step on v1, 0 half of it.
-* a long run stops the clock low after the step's ph1, so ph2 lasts until the step has fully settled.
+* vstep is the differential input sampled in the step's ph1, altered between the two runs.
+* 0.5 gives the full 0.5 v step on v1, 0 half of it.
+* the clock stops low after the step's ph1, so the step's ph2 lasts until the step has fully settled.
+* the post script ends the settling window where a normal ph2 would fall, one ph2 width after its rise.
 .param vstep = 0.5
-.param long = 0
 .param tlong = 120n
-.param npulse = {kstep + 1 + (1 - long) * 1000}
-.param tback = {tstart + (kstep + 1) * tclk + 1n + long * 1u}
-.param tstop = {tstart + (kstep + 2) * tclk + long * tlong}
+.param npulse = {kstep + 1}
+.param tstop = {tstart + (kstep + 2) * tclk + tlong}
 
 * supplies ramp together with every bench level, as at power-up
 * an operating point with the supplies up leaves the switched-capacitor cmfb nodes undefined and the
@@ -61,12 +60,11 @@ rrst rst_s clear_n 50
 vmode mode_s 0 {vdd}
 rmode mode_s mode 50
 
-* decision from the bench, 1 except in cycle kstep, so the dac adds to the sampled input in the step's ph2
-vd d_s 0 pwl(0 {vdd} {tstart + kstep * tclk + 1n} {vdd} {tstart + kstep * tclk + 1.1n} 0
-+ {tback} 0 {tback + 0.1n} {vdd})
+* decision from the bench, 1 until cycle kstep and 0 from then on, so the dac adds to the sampled input
+* in the step's ph2
+vd d_s 0 pwl(0 {vdd} {tstart + kstep * tclk + 1n} {vdd} {tstart + kstep * tclk + 1.1n} 0)
 rd d_s d 50
-vdb db_s 0 pwl(0 0 {tstart + kstep * tclk + 1n} 0 {tstart + kstep * tclk + 1.1n} {vdd}
-+ {tback} {vdd} {tback + 0.1n} 0)
+vdb db_s 0 pwl(0 0 {tstart + kstep * tclk + 1n} 0 {tstart + kstep * tclk + 1.1n} {vdd})
 rdb db_s d_b 50
 
 xclock clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
@@ -84,7 +82,7 @@ xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator
 .options method=gear
 .tran 0.02n {tstop}
 
-* full and half steps, each with its normal ph2 and with a long one
+* full and half steps
 .control
 set wr_singlescale
 set wr_vecnames
@@ -97,16 +95,5 @@ reset
 run
 rusage traniter tranpoints trantime
 wrdata int1_half.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
-alterparam vstep = 0.5
-alterparam long = 1
-reset
-run
-rusage traniter tranpoints trantime
-wrdata int1_full_long.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
-alterparam vstep = 0
-reset
-run
-rusage traniter tranpoints trantime
-wrdata int1_half_long.txt v(ph1) v(ph2) v(d) v(v1p) v(v1n) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 .endc
 .end

@@ -99,7 +99,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
    * - R18
      - high
      - int1_settle took the end of ph2 as the final value, so an incomplete transfer read as settled.
-     - The bench runs each step with its normal ph2 and with a ph2 that lasts until the step has settled, and takes the 0.5% band about that settled value.
+     - The bench runs each step with a ph2 that lasts until the step has settled, and takes the 0.5% band about that settled value inside a window as wide as a normal ph2. Its first version ran each step twice, with a normal and with a long ph2, whose records are the same until the normal ph2 ends.
      - int1_settle at every corner in the sign-off run of commit a4a096a: 7.73 ns at tt, 7.62 at ss_cold, 7.93 at ss_hot and 8.45 at ff_hot against 9, the slower of the full and the half step each time, against the step's settled value. The first version of the new bench showed a 4% tail at tt that came from its own start, not the amplifier (doc/notes, first integrator settling bench start).
    * - R19
      - medium

@@ -121,3 +121,90 @@ The 30 minutes are not reached. What remains is the whole-modulator floor of abo
 analysis time a run (24 runs and the power fault's one), the block simulations that the model
 and agree benches repeat at every corner and mode (the sampler bench alone is 80,000 points of
 each), and the fault phase, which signoff runs after the spec check, one fault after another.
+
+First integrator settling in two transients
+-------------------------------------------
+
+int1_settle ran four transients a corner: the full and the half step, each once with a normal
+ph2 for the settling and once with the clock stopped after the step's ph1 for the settled value.
+Up to the fall of the step's ph2 the two runs of a step are the same circuit under the same
+sources, so the bench now runs only the stopped-clock transient of each step. The settling
+window starts at the rise of the step's ph2 and lasts as long as the ph2 before the step, which
+is where a normal ph2 falls. That window was 10.696 ns at tt and 10.566 ns at ss_cold in the
+normal runs before the change and is the same to 0.2 ps in the new records.
+
+Both columns ran with ``signoff sim`` on one thread. The runs before are in
+build/run_time/settle_base_tt and settle_base_ss_cold, the runs after in settle_new_tt and
+settle_new_ss_cold. Points and iterations are summed over the transients of the run.
+
+============================= ================ ================ ================ ================
+figure                        tt, before       tt, after        ss_cold, before  ss_cold, after
+============================= ================ ================ ================ ================
+transients                    4                2                4                2
+time points                   162,002          86,949           160,467          86,197
+Newton iterations             397,921          210,244          407,422          214,941
+settle_full_ns                6.5006           6.5006           6.4468           6.4468
+settle_half_ns                7.7815           7.7815           7.5745           7.5745
+settle_ns                     7.7815           7.7815           7.5745           7.5745
+transfer_full_pct             3.4146           3.4146           2.9915           2.9915
+transfer_half_pct             3.0941           3.0941           2.6526           2.6526
+step_linearity_pct            0.31089          0.31089          0.33012          0.33012
+============================= ================ ================ ================ ================
+
+The stopped-clock transients are the same runs as before, point for point, so the transfer
+figures are unchanged digit for digit and the settling times agree to 1e-5 ns.
+
+At ff_hot, the corner with the longest settling, the deck as it was ran through the model
+bench's ngspice runner with the corner's header and netlist from the new run
+(build/run_time/blocks/settle_old_ff_hot against build/run_time/settle_new_ff_hot). Its
+stopped-clock records are the same as the new ones byte for byte.
+
+============================= ================ ================
+figure at ff_hot              before           after
+============================= ================ ================
+time points                   162,025          86,961
+Newton iterations             380,876          201,884
+settle_full_ns                8.51574          8.51574
+settle_half_ns                8.24878          8.24878
+transfer_full_pct             4.49341          4.49341
+transfer_half_pct             4.77707          4.77707
+step_linearity_pct            -0.27072         -0.27072
+============================= ================ ================
+
+The sign-off runs int1_settle at four corners, so the change removes about 300,000 of the
+643,684 time points that the bench took in the run of 53e5866. At that run's analysis time per
+point this is about 14 minutes of analysis time, or about 9 CPU-minutes once scaled by the
+ratio of CPU time to summed analysis time (314 to 488 minutes) in the same run.
+
+Step changes tried and not taken
+--------------------------------
+
+A 47 ps maximum step in int1_settle halves its time points again (21,352 and 21,353 at tt,
+run build/run_time/blocks/settle_tt_47p, and 21,188 and 21,186 at ss_cold, settle_ss_cold_47p),
+and settle_ns moves by -0.04 ns at tt and -0.012 ns at ss_cold. At tt, however, v1 entered the
+step at +5.5 mV in place of -4.1 mV and settled 3.2 mV further from it, so the full step's
+transfer error read 4.05% in place of 3.41%, the half step's 4.36% in place of 3.09%, and the
+step linearity -0.30% in place of +0.31%. The records hold no v2, but the likely path is the
+second integrator's loop around the comparator, which takes other decisions when the clocks
+before the step are simulated differently, and whose v2 the resonator returns during the
+step's ph2. At ss_cold the state and the transfer figures were unchanged. A change to the
+clocks before the step, a coarser step there or fewer of them, can move the transfer figures in
+the same way, so neither was taken.
+
+A 47 ps maximum step in the sampler simulation of the model and agree benches cuts it from
+79,761 to 42,128 points at tt. The model takes only k2 and k3 from it, and these moved from
+-1.05e-6 and -2.46e-6 to -3.51e-6 and -1.52e-5 at tt, against -1.08e-6 and -2.15e-6 at a
+10 ps step, and from -1.33e-6 and 1.34e-5 to 1.09e-5 and 2.55e-5 at ss_cold. These runs went
+through the model bench's ngspice runner (build/run_time/blocks, samp_tt_10p, samp_tt_20p,
+samp_tt_47p, samp_ss_cold_20p and samp_ss_cold_47p), and the 20 ps run at ss_cold gives the
+same k2 and k3 as the model bench's run build/run_lead/model_r24 in the lead's work tree. The
+model's own figures did not move beyond their spread: with that run's ss_cold parameter files
+and each of these k2 and k3 pairs, sndr_wide lay between 58.00 and 58.35 dB and the triangular
+mean was the same (build/run_time/model_k). The printed k2 and k3 did move beyond the step's
+spread, so the sampler keeps 20 ps in both benches.
+
+The same runs show why the sampler bench itself keeps 20 ps. At 47 ps its SFDR read 117.8 dB
+in place of 131.6 dB at tt (131.4 dB at 10 ps) and 111.3 in place of 121.5 dB at ss_cold, and
+the terminal stress read 1.0124 in place of 1.0131 at tt (1.0135 at 10 ps) and 1.0162 in place
+of 1.0169 at ss_cold. Both rows keep wide margins or stand out of reach, but the figures moved
+beyond the step's spread.

@@ -161,24 +161,21 @@ def plot_spectrum(folder, label, options):
 
 def plot_settle(folder, label, options):
     corner = need_folder(folder)
-    records = {name: tuple(read_record(os.path.join(folder, path)) for path in paths)
-               for name, paths in settle_post.RECORDS.items()}
-    vdd = float(np.max(records["full"][0]["v(ph1)"]))
+    records = {name: read_record(os.path.join(folder, path)) for name, path in settle_post.RECORDS.items()}
+    vdd = float(np.max(records["full"]["v(ph1)"]))
 
     plt = pyplot()
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6))
     for axis, name in zip(axes, ("full", "half")):
-        short, long = records[name]
-        settle, step, ideal = settle_post.step_figures(short, long, vdd)
-        start, end = settle_post.step_edges(short, vdd)
-        long_start, _ = settle_post.step_edges(long, vdd)
-        long_wave = long["v(v1p)"] - long["v(v1n)"]
-        final = np.interp(long_start, long["time"], long_wave) + step
+        data = records[name]
+        settle, step, ideal = settle_post.step_figures(data, vdd)
+        start, end = settle_post.step_window(data, vdd)
+        wave = data["v(v1p)"] - data["v(v1n)"]
+        final = np.interp(start, data["time"], wave) + step
 
-        for data, offset, text, width in ((short, start, "normal ph2", 1.0), (long, long_start, "long ph2", 0.6)):
-            time = (data["time"] - offset) * 1e9
-            shown = (time > -5) & (time < 40)
-            axis.plot(time[shown], (data["v(v1p)"] - data["v(v1n)"])[shown], lw=width, label=text)
+        time = (data["time"] - start) * 1e9
+        shown = (time > -5) & (time < 40)
+        axis.plot(time[shown], wave[shown], lw=1.0, label="v1, ph2 held")
         band = settle_post.TOLERANCE * abs(step)
         axis.axhspan(final - band, final + band, color="0.8", alpha=0.6, lw=0,
                      label=f"{settle_post.TOLERANCE * 100:.1f}% of the step")
@@ -189,7 +186,7 @@ def plot_settle(folder, label, options):
         axis.set_ylabel("v1 differential (V)")
         axis.grid(alpha=0.3)
         axis.legend(loc="lower right", fontsize=7)
-    axes[1].set_xlabel("time from the rise of ph2 (ns); dotted, end of ph2")
+    axes[1].set_xlabel("time from the rise of ph2 (ns); dotted, end of a normal ph2")
     figure.suptitle(f"First integrator settling, wide mode, {corner}", fontsize=9)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.02, 1, 1))

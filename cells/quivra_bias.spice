@@ -18,10 +18,11 @@ xp1load1 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.5
 xp1load2 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1load3 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1load4 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1load1 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd1load2 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd1load3 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd1load4 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load1 d1load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load2 d1load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load3 d1load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load4 d1load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr1load vb1_load d1load vssa sky130_fd_pr__res_high_po_0p69 l=21 $ drops the diode's drain toward the first-stage outputs, so the loads and their diode see the same drain voltage
 
 * first ota replica, four units of the second-stage nfet at 10 ua each in wide mode
 xp1rep1 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -72,12 +72,12 @@ rclear clear_s clear_n 50
 
 xclock clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
 + gph1 gph1_b gph2 gph2_b gdis gdis_b latch vddd vssd quivra_clockgen
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi ib1 ib2 vdda vssa quivra_bias
 xint1 vinp vinn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
-+ gph1 gph1_b gph2 gph2_b gdis gdis_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa vddd vssd quivra_integrator1
++ gph1 gph1_b gph2 gph2_b gdis gdis_b ib1 vdda vssa vddd vssd quivra_integrator1
 xint2 v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa vddd vssd quivra_integrator2
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b ib2 vdda vssa vddd vssd quivra_integrator2
 
 * the comparator loads v2 and the latch line, its own decision is left unused
 xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator
@@ -92,8 +92,8 @@ cvcmi_hold vcmi vcmi_level {vcmi_hold}
 .options method=gear klu
 .tran 0.5n {tstop}
 
-.save v(clk) v(mode) v(clear_n) v(clr) v(v1p) v(v1n) v(v2p) v(v2n) v(vcmi) v(vdda_s) v(vb1_pload)
-+ v(vb1_tail) v(vb1_rep) v(vb1_load) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail) v(xint1.xota.o1p) v(xint1.xota.o1n)
+.save v(clk) v(mode) v(clear_n) v(clr) v(v1p) v(v1n) v(v2p) v(v2n) v(vcmi) v(vdda_s) v(xint1.xota.vb1_pload)
++ v(ib1) v(xint1.xota.vb1_rep) v(xint1.xota.vb1_load) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail) v(xint1.xota.o1p) v(xint1.xota.o1n)
 + v(xint1.xota.cm1) v(xint1.xota.cg1) v(xint1.xota.cm2) v(xint1.xota.cg2)
 
 .control
@@ -101,6 +101,6 @@ run
 rusage time totalcputime
 set wr_singlescale
 set wr_vecnames
-wrdata int1_clear.txt v(clk) v(mode) v(clear_n) v(clr) v(v1p) v(v1n) v(v2p) v(v2n) v(vcmi) v(vdda_s) v(vb1_pload) v(vb1_tail) v(vb1_rep) v(vb1_load) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail) v(xint1.xota.o1p) v(xint1.xota.o1n) v(xint1.xota.cm1) v(xint1.xota.cg1) v(xint1.xota.cm2) v(xint1.xota.cg2)
+wrdata int1_clear.txt v(clk) v(mode) v(clear_n) v(clr) v(v1p) v(v1n) v(v2p) v(v2n) v(vcmi) v(vdda_s) v(xint1.xota.vb1_pload) v(ib1) v(xint1.xota.vb1_rep) v(xint1.xota.vb1_load) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail) v(xint1.xota.o1p) v(xint1.xota.o1n) v(xint1.xota.cm1) v(xint1.xota.cg1) v(xint1.xota.cm2) v(xint1.xota.cg2)
 .endc
 .end

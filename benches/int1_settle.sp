@@ -71,14 +71,14 @@ rdb db_s d_b 50
 
 xclock clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
 + gph1 gph1_b gph2 gph2_b gdis gdis_b latch vddd vssd quivra_clockgen
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi ib1 ib2 vdda vssa quivra_bias
 xint1 vinp vinn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
-+ gph1 gph1_b gph2 gph2_b gdis gdis_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa vddd vssd quivra_integrator1
++ gph1 gph1_b gph2 gph2_b gdis gdis_b ib1 vdda vssa vddd vssd quivra_integrator1
 * the second integrator takes its decision from the comparator, a first-order loop of its own around v1,
 * so v2 stays near zero and the resonator's return stays small and equal in every run
 xint2 v1p v1n v2p v2n dcomp dcomp_b vcm vcmi vrefp vrefn
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa vddd vssd quivra_integrator2
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b ib2 vdda vssa vddd vssd quivra_integrator2
 xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator
 
 .options method=gear

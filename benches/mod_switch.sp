@@ -86,8 +86,8 @@ cready ready 0 50f
 * bias lines and both otas' cmfb nodes, for tracing the common mode through the clear
 .save v(clk) v(mode) v(rst_n) v(ready) v(dout) v(xdut.clear_n) v(xdut.clr) v(xdut.bias_wide) v(xdut.resonator_on)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vdda_s)
-+ v(xdut.vcmi) v(xdut.vb1_tail) v(xdut.vb1_load) v(xdut.vb1_rep) v(xdut.vb1_pload)
-+ v(xdut.vb2_tail) v(xdut.vb2_load) v(xdut.vb2_rep) v(xdut.vb2_pload)
++ v(xdut.vcmi) v(xdut.ib1) v(xdut.xint1.xota.vb1_load) v(xdut.xint1.xota.vb1_rep) v(xdut.xint1.xota.vb1_pload)
++ v(xdut.ib2) v(xdut.xint2.xota.vb2_load) v(xdut.xint2.xota.vb2_rep) v(xdut.xint2.xota.vb2_pload)
 + v(xdut.xint1.xota.tail) v(xdut.xint1.xota.o1p) v(xdut.xint1.xota.o1n) v(xdut.xint1.xota.cm1) v(xdut.xint1.xota.cg1)
 + v(xdut.xint1.xota.r1pa) v(xdut.xint1.xota.r1pb) v(xdut.xint1.xota.cm2) v(xdut.xint1.xota.cg2)
 + v(xdut.xint1.xota.r2pa) v(xdut.xint1.xota.r2pb)
@@ -100,6 +100,6 @@ run
 rusage time totalcputime
 set wr_singlescale
 set wr_vecnames
-wrdata mod_switch.txt v(clk) v(mode) v(rst_n) v(ready) v(dout) v(xdut.clear_n) v(xdut.clr) v(xdut.bias_wide) v(xdut.resonator_on) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vdda_s) v(xdut.vcmi) v(xdut.vb1_tail) v(xdut.vb1_load) v(xdut.vb1_rep) v(xdut.vb1_pload) v(xdut.vb2_tail) v(xdut.vb2_load) v(xdut.vb2_rep) v(xdut.vb2_pload) v(xdut.xint1.xota.tail) v(xdut.xint1.xota.o1p) v(xdut.xint1.xota.o1n) v(xdut.xint1.xota.cm1) v(xdut.xint1.xota.cg1) v(xdut.xint1.xota.r1pa) v(xdut.xint1.xota.r1pb) v(xdut.xint1.xota.cm2) v(xdut.xint1.xota.cg2) v(xdut.xint1.xota.r2pa) v(xdut.xint1.xota.r2pb) v(xdut.xint2.xota.tail) v(xdut.xint2.xota.o1p) v(xdut.xint2.xota.o1n) v(xdut.xint2.xota.cm1) v(xdut.xint2.xota.cg1) v(xdut.xint2.xota.r1pa) v(xdut.xint2.xota.r1pb) v(xdut.xint2.xota.cm2) v(xdut.xint2.xota.cg2) v(xdut.xint2.xota.r2pa) v(xdut.xint2.xota.r2pb)
+wrdata mod_switch.txt v(clk) v(mode) v(rst_n) v(ready) v(dout) v(xdut.clear_n) v(xdut.clr) v(xdut.bias_wide) v(xdut.resonator_on) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vdda_s) v(xdut.vcmi) v(xdut.ib1) v(xdut.xint1.xota.vb1_load) v(xdut.xint1.xota.vb1_rep) v(xdut.xint1.xota.vb1_pload) v(xdut.ib2) v(xdut.xint2.xota.vb2_load) v(xdut.xint2.xota.vb2_rep) v(xdut.xint2.xota.vb2_pload) v(xdut.xint1.xota.tail) v(xdut.xint1.xota.o1p) v(xdut.xint1.xota.o1n) v(xdut.xint1.xota.cm1) v(xdut.xint1.xota.cg1) v(xdut.xint1.xota.r1pa) v(xdut.xint1.xota.r1pb) v(xdut.xint1.xota.cm2) v(xdut.xint1.xota.cg2) v(xdut.xint1.xota.r2pa) v(xdut.xint1.xota.r2pb) v(xdut.xint2.xota.tail) v(xdut.xint2.xota.o1p) v(xdut.xint2.xota.o1n) v(xdut.xint2.xota.cm1) v(xdut.xint2.xota.cg1) v(xdut.xint2.xota.r1pa) v(xdut.xint2.xota.r1pb) v(xdut.xint2.xota.cm2) v(xdut.xint2.xota.cg2) v(xdut.xint2.xota.r2pa) v(xdut.xint2.xota.r2pb)
 .endc
 .end

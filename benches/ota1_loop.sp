@@ -26,7 +26,7 @@ cvrefn vrefn 0 100p
 iiref vdda iref 10u
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi ib1 vdda vdda vssa quivra_bias $ the second ota's current returns to vdda
 
 * clock period, read back by the control block
 vtclk tclk_n 0 {tclk}
@@ -104,7 +104,7 @@ xcin2 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcin3 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcin4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-xdut gatep gaten v1p v1n vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda_ota vssa quivra_ota1
+xdut gatep gaten v1p v1n vcm ph1 ph1_b ph2 ph2_b ib1 vdda_ota vssa quivra_ota1
 
 xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -213,7 +213,7 @@ let tstep = 47p
 let tstop = ncyc*tc
 let supply = @vvdda[dc]
 set vddv = $&supply
-save v(sump) v(sumn) v(v1p) v(v1n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(vb1_load) v(vb1_pload) v(vb1_rep) i(vvota) v(rcopy) v(mode)
+save v(sump) v(sumn) v(v1p) v(v1n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(xdut.vb1_load) v(xdut.vb1_pload) v(xdut.vb1_rep) i(vvota) v(rcopy) v(mode)
 tran $&tstep $&tstop
 rusage traniter tranpoints trantime
 linearize
@@ -231,7 +231,7 @@ let idd_ma = -1e3*mean(i(vvota)[kstart,kstop])
 let settled2 = vector(15)
 let settled1 = vector(15)
 let index = 0
-foreach node sump sumn xdut.cm1 xdut.cm2 v1p v1n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb1_load vb1_pload vb1_rep
+foreach node sump sumn xdut.cm1 xdut.cm2 v1p v1n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi xdut.vb1_load xdut.vb1_pload xdut.vb1_rep
   let settled2[index] = v($node)[k2]
   let settled1[index] = v($node)[k1]
   let index = index + 1
@@ -363,7 +363,7 @@ foreach phase 2 1
   op
   let opv = vector(15)
   let index = 0
-  foreach node sump sumn xdut.cm1 xdut.cm2 v1p v1n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb1_load vb1_pload vb1_rep
+  foreach node sump sumn xdut.cm1 xdut.cm2 v1p v1n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi xdut.vb1_load xdut.vb1_pload xdut.vb1_rep
     let opv[index] = v($node)
     let index = index + 1
   end
@@ -376,8 +376,8 @@ foreach phase 2 1
   if abs(ratio - 1) gt abs($i2_ratio - 1)
     set i2_ratio = $&ratio
   end
-  let offset1 = 1e3*(v(xdut.cg1) - v(vb1_load))
-  let offset2 = 1e3*(v(xdut.cg2) - v(vb1_pload))
+  let offset1 = 1e3*(v(xdut.cg1) - v(xdut.vb1_load))
+  let offset2 = 1e3*(v(xdut.cg2) - v(xdut.vb1_pload))
   if abs(offset1) gt abs($cg1_offset)
     set cg1_offset = $&offset1
   end

@@ -26,7 +26,7 @@ cvrefn vrefn 0 100p
 iiref vdda iref 10u
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi vdda ib2 vdda vssa quivra_bias $ the first ota's current returns to vdda
 
 * clock period, read back by the control block
 vtclk tclk_n 0 {tclk}
@@ -114,7 +114,7 @@ xcip2 sumn v2p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin1 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin2 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-xdut gatep gaten v2p v2n vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda_ota vssa quivra_ota2
+xdut gatep gaten v2p v2n vcm ph1 ph1_b ph2 ph2_b ib2 vdda_ota vssa quivra_ota2
 
 xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -212,7 +212,7 @@ let tstep = 47p
 let tstop = ncyc*tc
 let supply = @vvdda[dc]
 set vddv = $&supply
-save v(sump) v(sumn) v(v2p) v(v2n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(vb2_load) v(vb2_pload) v(vb2_rep) i(vvota) v(rcopy) v(mode)
+save v(sump) v(sumn) v(v2p) v(v2n) v(xdut.o1p) v(xdut.o1n) v(xdut.cm1) v(xdut.cm2) v(xdut.cg1) v(xdut.cg2) v(xdut.tail) v(vcmi) v(xdut.vb2_load) v(xdut.vb2_pload) v(xdut.vb2_rep) i(vvota) v(rcopy) v(mode)
 tran $&tstep $&tstop
 rusage traniter tranpoints trantime
 linearize
@@ -230,7 +230,7 @@ let idd_ma = -1e3*mean(i(vvota)[kstart,kstop])
 let settled2 = vector(15)
 let settled1 = vector(15)
 let index = 0
-foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb2_load vb2_pload vb2_rep
+foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi xdut.vb2_load xdut.vb2_pload xdut.vb2_rep
   let settled2[index] = v($node)[k2]
   let settled1[index] = v($node)[k1]
   let index = index + 1
@@ -362,7 +362,7 @@ foreach phase 2 1
   op
   let opv = vector(15)
   let index = 0
-  foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi vb2_load vb2_pload vb2_rep
+  foreach node sump sumn xdut.cm1 xdut.cm2 v2p v2n xdut.o1p xdut.o1n xdut.cg1 xdut.cg2 xdut.tail vcmi xdut.vb2_load xdut.vb2_pload xdut.vb2_rep
     let opv[index] = v($node)
     let index = index + 1
   end
@@ -375,8 +375,8 @@ foreach phase 2 1
   if abs(ratio - 1) gt abs($i2_ratio - 1)
     set i2_ratio = $&ratio
   end
-  let offset1 = 1e3*(v(xdut.cg1) - v(vb2_load))
-  let offset2 = 1e3*(v(xdut.cg2) - v(vb2_pload))
+  let offset1 = 1e3*(v(xdut.cg1) - v(xdut.vb2_load))
+  let offset2 = 1e3*(v(xdut.cg2) - v(xdut.vb2_pload))
   if abs(offset1) gt abs($cg1_offset)
     set cg1_offset = $&offset1
   end

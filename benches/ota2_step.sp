@@ -38,7 +38,7 @@ cvrefn vrefn 0 100p
 iiref vdda iref 10u
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi vdda ib2 vdda vssa quivra_bias $ the first ota's current returns to vdda
 
 * phases, ph1 first, 100 ps edges through 50 ohm, as in ota2_loop
 vph1 ph1_c 0 pulse({vdd} 0 {tclk/2-gap-edge} {edge} {edge} {tclk/2+gap} {tclk})
@@ -144,7 +144,7 @@ xcip2 sumn v2p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin1 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin2 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-xdut gatep gaten v2p v2n vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda_ota vssa quivra_ota2
+xdut gatep gaten v2p v2n vcm ph1 ph1_b ph2 ph2_b ib2 vdda_ota vssa quivra_ota2
 
 xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 * quivra first integrator with resonator return
 .subckt quivra_integrator1 inp inn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
-+ gph1 gph1_b gph2 gph2_b gdis gdis_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa vddd vssd
++ gph1 gph1_b gph2 gph2_b gdis gdis_b ibias vdda vssa vddd vssd
 
 * sampler and dac
 xsampler inp inn platep platen topp topn vcmi ph1 ph1_b ph1d ph1d_b vdda vssa quivra_sampler
@@ -23,7 +23,7 @@ xcin3 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcin4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * amplifier
-xota sump sumn v1p v1n vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa quivra_ota1
+xota sump sumn v1p v1n vcm ph1 ph1_b ph2 ph2_b ibias vdda vssa quivra_ota1
 
 * clear
 * clear ties both summing nodes to vcmi and leaves the transfer switches open, so the ota keeps its feedback

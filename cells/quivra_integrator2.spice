@@ -1,6 +1,6 @@
 * quivra second integrator
 .subckt quivra_integrator2 v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa vddd vssd
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b ibias vdda vssa vddd vssd
 
 * input switches from v1, lvt transmission gates over 0.5 to 1.3 V
 * sized so that 0.5 pf settles in a few hundred ps at ss_cold
@@ -31,7 +31,7 @@ xcin1 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcin2 sump v2n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * amplifier
-xota sump sumn v2p v2n vcm ph1 ph1_b ph2 ph2_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_ota2
+xota sump sumn v2p v2n vcm ph1 ph1_b ph2 ph2_b ibias vdda vssa quivra_ota2
 
 * clear
 xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

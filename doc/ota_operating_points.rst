@@ -5,9 +5,10 @@ Both OTAs are two-stage Miller amplifiers with a pfet_01v8_lvt input pair, an nf
 common-source second stage and a switched-capacitor common-mode feedback on each stage. Every
 current in the OTAs and in quivra_bias is a count of one of four unit devices, each at the length
 of the diode that sets it, so no ratio depends on how the kit's model bins scale with width.
-Devices that set a ratio in the bias (the replicas, their copies and the mirrors into them) are
-repeated instances, so each draws its own mismatch. The large stages inside the OTAs use m on
-the kit device.
+Devices that set a ratio in the bias levels (the replicas, their copies and the mirrors into them)
+are repeated instances, so each draws its own mismatch. The large stages use m on the kit device.
+Each OTA makes its own tail, load, replica and pfet-load levels from one current that quivra_bias
+sinks from the OTA's tail diode (10 uA in wide mode), so its units sit in the OTA's own cell.
 
 Units
 -----
@@ -35,11 +36,11 @@ first-stage loads per side, all common-mode         30 NU         7 NU
 second stage per side                               55 RU         13 RU
 second-stage loads per side, fixed and common-mode  26 + 30 PL    0 + 13 PL
 tail diode                                          2 PU          2 PU
-load diode and its mirror                           4 NU, 4 PU    4 NU, 4 PU
+load diode and its mirror                           12 NU, 12 PU  4 NU, 4 PU
 replica and its mirror                              4 RU, 8 PU    4 RU, 8 PU
-copy, pfet-load diode, level-shift sink             4 RU, 5 PL,   4 RU, 5 PL,
-                                                    2 NU          2 NU
-level-shift resistor (res_high_po_0p69)             l = 88 um     l = 145 um
+copy, pfet-load diode, level-shift sink             16 RU, 18 PL, 8 RU, 10 PL,
+                                                    4 NU          4 NU
+level-shift resistor (res_high_po_0p69)             l = 44 um     l = 72.5 um
 Miller capacitor per side (cap_mim_m3_1)            20 x 20 um    9.5 x 9.5 um
 nulling resistor per side (res_high_po_0p69)        l = 0.5 um    l = 4.5 um
 =================================================== ============= =============
@@ -52,7 +53,7 @@ voltage, so the second stage carries its count of replica currents. Every first-
 under that feedback, because a current error in the loads moves the first stage's output, and
 with it the second stage's current, by the error over the share under feedback. The pfet-load diode sits on
 a level shift: its gate is a resistor drop below its drain, and the resistor's current comes from
-two first-stage load units. The copy's drain and the diode's drain-source voltage then sit near
+four first-stage load units. The copy's drain and the diode's drain-source voltage then sit near
 the second stage's own at vcm, where a plain diode left the loads 2 to 9% short over the
 corners. The first OTA has one load unit more than its second stage, and more than half of its
 loads under feedback, to centre cg2 on vb1_pload. The second OTA has every load under feedback
@@ -61,8 +62,11 @@ and a longer level shift for the same purpose.
 vcmi is the replica level plus a resistor drop (res_high_po_0p69, l = 70 um, 10 uA), less the
 source-gate voltage of a pfet_01v8_lvt diode (32/1 um, 20 uA, body on its source) that runs at
 the first input pair's current density. Each input pair then keeps about that drop of
-drain-source voltage at every corner. In a DC check of the generator vcmi is about 0.41 V at tt,
-0.31 V at ss_cold and 0.49 V at ss_hot and ff_hot (build/run_ota/mtest, vc.sp).
+drain-source voltage at every corner. The pfet mirror of the generator has a gate line of its own
+in quivra_bias, with the units and current of an OTA's tail diode. In a DC check of the generator
+vcmi is about 0.41 V at tt, 0.31 V at ss_cold and 0.49 V at ss_hot and ff_hot (build/run_ota/mtest,
+vc.sp). A check of the bias block alone gives 0.407 V at tt and 0.283 V at ss_cold
+(build/run_r29/vcmi).
 
 Loop figures
 ------------
@@ -72,38 +76,37 @@ crossover are the differential loop's, the phase column names the phase with the
 and fc ph2 is the crossover of the integrating phase, which sets settling. The saturation margin
 is the smallest drain-source voltage above the saturation voltage over every OTA device in both
 phases, and the device column names it. cg1 and cg2 are the common-mode control voltages less
-vb_load and vb_pload, and idd is the OTA's own supply current.
+vb_load and vb_pload, and idd is the OTA's own supply current, its bias levels included.
 
-First OTA, runs build/run_ota/e6/ota1_loop_CORNER
-(signoff sim signoff/quivra.toml ota1_loop --corner CORNER --samples 0 -j 2):
-
-======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
-======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    67.9    66.6   1     97.5      150        95         1.060    199       xinp   0.1    -4.5   0.7         0.726
-tt      1    66.3    68.7   1     94.2      287        174        1.019    181       xinn   -0.1   2.1    0.4         1.409
-ss_cold 0    69.7    81.1   1     97.3      178        143        1.022    253       xinp   -0.1   -10.0  0.8         0.697
-ss_cold 1    69.2    58.7   1     93.7      543        378        0.962    252       xinn   -0.4   -5.3   0.7         1.347
-ss_hot  0    68.2    71.0   1     96.7      123        86         1.038    227       xinn   -0.2   -2.0   0.6         0.714
-ss_hot  1    66.3    74.4   1     91.9      256        172        0.995    204       xinn   -0.6   5.7    0.3         1.384
-ff_hot  0    65.5    57.9   1     98.2      141        92         1.077    149       xinn   0.3    3.7    0.3         0.743
-ff_hot  1    63.0    60.3   1     94.5      243        152        1.051    127       xinp   0.2    9.0    0.8         1.448
-======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-
-Second OTA, runs build/run_ota/e7/ota2_loop_CORNER
-(signoff sim signoff/quivra.toml ota2_loop --corner CORNER --samples 0 -j 2):
+First OTA, runs build/run_r29/tt_final and build/run_r29/final_CORNER
+(signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner CORNER --samples 0 --at mode=0,1 -j 2):
 
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    65.4    68.1   2     97.9      263        146        1.050    169       xinp   -0.2   3.0    0.4         0.336
-tt      1    65.8    68.2   2     98.7      248        146        1.047    178       xinp   -0.2   2.2    0.5         0.336
-ss_cold 0    67.0    75.3   1     98.2      378        195        1.058    185       xinp   -0.4   -9.6   0.7         0.328
-ss_cold 1    67.8    78.0   1     99.0      334        196        1.038    208       xinp   -0.4   -7.5   1.1         0.327
-ss_hot  0    65.9    73.7   2     96.7      225        122        0.991    206       xinp   -0.7   6.7    0.2         0.327
-ss_hot  1    66.0    73.6   1     97.7      209        122        1.007    209       xinp   -0.7   6.4    0.2         0.327
-ff_hot  0    63.3    63.6   2     97.7      235        141        1.088    141       xinn   -0.0   7.2    0.7         0.345
-ff_hot  1    63.3    61.7   1     98.7      224        140        1.079    140       xinn   0.0    6.4    1.0         0.344
+tt      0    67.9    66.7   1     97.1      150        95         1.062    199       xinp   0.1    -4.2   0.8         0.873
+tt      1    66.3    68.8   1     93.8      287        174        1.021    181       xinn   -0.1   3.0    0.4         1.700
+ss_cold 0    69.7    81.2   1     97.0      178        143        1.023    253       xinp   -0.1   -9.5   0.9         0.834
+ss_cold 1    69.2    58.6   1     93.4      543        378        0.962    252       xinn   -0.4   -4.1   0.8         1.620
+ss_hot  0    68.2    71.1   1     96.4      123        86         1.041    227       xinn   -0.2   -1.8   0.7         0.861
+ss_hot  1    66.3    74.4   1     91.5      256        172        0.996    204       xinn   -0.6   6.9    0.3         1.672
+ff_hot  0    65.4    58.1   1     97.7      142        92         1.089    148       xinn   0.3    2.4    0.3         0.902
+ff_hot  1    62.9    60.4   1     94.1      244        153        1.062    126       xinn   0.2    7.6    0.9         1.761
+======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
+
+Second OTA, from the same runs:
+
+======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
+corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
+======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
+tt      0    65.4    68.2   2     97.9      263        146        1.051    169       xinp   -0.2   2.8    0.4         0.507
+tt      1    65.7    68.3   2     98.7      248        147        1.050    178       xinn   -0.2   1.8    0.5         0.508
+ss_cold 0    67.0    75.3   1     98.2      378        195        1.058    185       xinp   -0.4   -9.5   0.7         0.491
+ss_cold 1    67.8    78.0   1     99.0      334        196        1.038    208       xinp   -0.4   -7.5   1.1         0.489
+ss_hot  0    65.9    73.7   2     96.8      225        122        0.992    206       xinn   -0.7   6.7    0.2         0.497
+ss_hot  1    66.0    73.6   1     97.7      209        122        1.009    209       xinp   -0.7   6.2    0.2         0.497
+ff_hot  0    63.2    63.9   2     97.7      236        141        1.104    140       xinn   -0.1   4.9    0.7         0.527
+ff_hot  1    63.3    61.9   1     98.7      225        141        1.089    139       xinp   -0.0   5.1    0.9         0.524
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 The i2 ratio is the second stage's current against its nominal value (550 uA per side wide and
@@ -119,7 +122,8 @@ Device operating points
 
 Wide mode, ph2 configuration (the integrating phase), from the runs named in each heading. The
 margin is vds less vdsat, and every value is the magnitude that ngspice reports for the kit's
-inner model.
+inner model. These devices have not changed since those runs, and the first OTA's rows at tt in
+build/run_r29/tt_final agree with its table within 1.5 uA and 2 mV.
 
 First OTA at tt, build/run_ota/e6/ota1_loop_tt
 
@@ -263,79 +267,68 @@ Mismatch
 The replicas, their copies and the bias mirrors are repeated instances, and every device with
 m carries mult of the same value, so the kit gives each its own draw with the mismatch of its
 area. ``make ota-mismatch`` runs both loop benches over eight fixed-seed samples at tt in both
-modes. The run below is build/run_ota/mismatch (signoff sim signoff/quivra.toml ota1_loop
-ota2_loop --corner tt --samples 8 --at mode=0,1 -j 2).
+modes. The run below is build/run_r29/mismatch_final (make ota-mismatch JOBS=3, that is signoff
+sim signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at mode=0,1 -j 3). Each
+sample draws in the order of the devices in the netlist, so a netlist change draws new samples.
 
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 ota  mode sample gain dB pm deg cm pm deg i2 ratio margin mV cg1 mV cg2 mV
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
-ota1 0    1      69.0    65.2   100.7     0.881    248       2.0    -12.3
-ota1 0    2      69.1    65.8   98.8      1.019    253       -0.1   -2.6
-ota1 0    3      65.5    66.7   99.5      1.011    140       -0.7   -12.1
-ota1 0    4      69.1    67.1   97.1      1.113    257       -0.8   -5.7
-ota1 0    5      66.8    66.4   96.7      1.106    168       -1.2   3.7
-ota1 0    6      67.6    67.1   98.2      1.047    190       3.0    -15.0
-ota1 0    7      67.8    65.4   98.0      1.087    198       -0.1   -6.7
-ota1 0    8      67.0    68.3   99.2      1.156    173       2.4    -8.3
-ota1 1    1      68.0    69.2   97.1      0.889    229       1.8    -9.0
-ota1 1    2      68.0    68.8   94.9      0.974    236       -0.3   3.9
-ota1 1    3      63.4    69.2   96.8      0.969    121       -0.8   -6.8
-ota1 1    4      67.9    67.1   93.0      1.028    240       -1.0   1.2
-ota1 1    5      64.9    67.9   94.5      1.056    150       -1.4   8.5
-ota1 1    6      65.9    69.1   95.0      1.026    171       2.7    -10.4
-ota1 1    7      66.1    68.1   94.5      1.054    178       -0.2   -1.8
-ota1 1    8      65.0    68.8   96.0      1.091    154       2.1    -2.7
-ota2 0    1      67.0    67.5   94.8      1.019    216       -1.6   7.2
-ota2 0    2      67.2    67.3   96.0      0.951    222       -3.3   10.3
-ota2 0    3      62.3    67.8   99.0      0.956    110       -3.0   9.9
-ota2 0    4      67.1    69.0   96.1      1.112    227       -2.1   -2.7
-ota2 0    5      63.8    68.7   97.6      1.063    135       4.2    -13.6
-ota2 0    6      64.8    69.3   99.2      1.086    157       1.7    -2.5
-ota2 0    7      64.6    70.4   99.8      1.201    155       4.2    -14.0
-ota2 0    8      64.4    67.0   100.2     0.945    145       -0.3   -3.8
-ota2 1    1      67.2    67.6   95.7      1.018    225       -1.6   6.3
-ota2 1    2      67.5    67.4   96.9      0.958    234       -3.3   9.4
-ota2 1    3      63.0    68.0   99.8      0.963    120       -3.0   8.9
-ota2 1    4      67.3    69.1   97.0      1.112    233       -2.1   -2.7
-ota2 1    5      64.2    68.8   98.4      1.062    143       4.1    -13.5
-ota2 1    6      65.2    69.4   100.0     1.084    166       1.7    -2.3
-ota2 1    7      65.0    70.5   100.6     1.199    164       4.2    -13.8
-ota2 1    8      65.0    67.2   100.9     0.955    157       -0.3   -3.6
+ota1 0    1      67.7    67.5   98.4      0.962    192       -0.4   -5.8
+ota1 0    2      68.5    64.5   98.6      0.946    220       -2.0   2.6
+ota1 0    3      66.2    65.6   92.4      0.976    152       -0.9   3.6
+ota1 0    4      68.2    66.2   94.4      1.119    211       0.7    5.4
+ota1 0    5      68.9    68.4   100.6     1.164    245       1.7    -11.1
+ota1 0    6      68.2    66.5   96.6      1.031    210       -0.9   -3.4
+ota1 0    7      67.6    67.1   96.5      1.072    190       0.5    6.9
+ota1 0    8      69.2    69.3   95.9      1.182    267       1.7    -3.3
+ota1 1    1      66.2    69.2   96.4      0.949    174       -0.6   -1.0
+ota1 1    2      67.2    68.0   95.0      0.932    202       -2.2   6.1
+ota1 1    3      64.2    68.8   89.9      0.963    134       -1.0   7.3
+ota1 1    4      66.7    68.1   91.0      1.030    195       0.5    10.6
+ota1 1    5      67.5    67.8   96.2      1.099    227       1.5    -5.0
+ota1 1    6      66.7    69.1   93.1      1.015    191       -1.1   3.9
+ota1 1    7      65.9    69.0   93.1      1.042    172       0.3    11.9
+ota1 1    8      68.0    68.7   91.7      1.108    249       1.4    4.8
+ota2 0    1      65.0    67.4   100.6     0.928    158       0.8    4.6
+ota2 0    2      66.2    69.0   95.1      1.041    188       -0.3   -4.4
+ota2 0    3      62.7    68.2   97.8      1.021    117       0.4    -9.6
+ota2 0    4      65.6    68.6   96.8      1.113    179       -2.8   -2.1
+ota2 0    5      67.2    67.6   97.6      0.975    223       -0.3   10.4
+ota2 0    6      65.8    68.5   98.1      1.068    179       -3.1   10.5
+ota2 0    7      64.3    69.6   99.2      1.185    151       0.5    -2.8
+ota2 0    8      67.7    67.7   97.5      0.969    245       -1.9   8.3
+ota2 1    1      65.5    67.5   101.3     0.936    170       0.7    3.7
+ota2 1    2      66.4    69.1   96.0      1.039    196       -0.3   -4.2
+ota2 1    3      63.4    68.3   98.6      1.018    127       0.4    -9.3
+ota2 1    4      65.9    68.7   97.7      1.112    187       -2.9   -2.1
+ota2 1    5      67.4    67.7   98.4      0.982    233       -0.3   9.5
+ota2 1    6      66.1    68.6   98.9      1.069    186       -3.1   9.6
+ota2 1    7      64.6    69.7   99.9      1.184    159       0.4    -2.8
+ota2 1    8      67.9    67.8   98.3      0.977    256       -1.9   7.4
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 
-Every sample meets the gain, margin and common-mode margin rows. The second-stage current stays
-within 0.881 to 1.201 of nominal (one sample of the second OTA sits 0.1% outside the 20% band),
-and cg1 within 4.2 mV of vb_load. cg2 stays within 10 mV of vb_pload in 23 of the 32 samples
-and reaches -15.0 mV in the first OTA and -14.0 mV in the second. The first mismatch run, with 40% of the first-stage loads under feedback and two-unit
-load diodes, gave 0.83 to 1.42 of nominal and up to 55 mV on cg2 in the first OTA
-(build/run_ota/mismatch_e5).
+Every sample meets the gain, margin and common-mode margin rows (at least 62.7 dB, 64.5 deg and
+89.9 deg). The second-stage current stays within 0.928 to 1.185 of nominal, and cg1 within 3.1 mV
+of vb_load. cg2 stays within 10 mV of vb_pload in 27 of the 32 runs and reaches -11.1 and 11.9 mV
+in the first OTA and 10.5 mV in the second.
 
 Second-stage control offset over mismatch
 -----------------------------------------
 
-The same eight samples were run again into build/run_stress/mismatch (signoff sim
-signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at mode=0,1 -j 2), and every
-figure of the table above came out the same. The table below takes, for each OTA and mode, the
-sample whose cg2 sits farthest from vb_pload, and gives its operating point in the phase where
-that offset is largest. In every case that is ph1. The output common mode is the mean of the
-two second-stage nfets' drain-source voltages in the held operating point, which matches the
-transient within 1 mV. The saturation margin is the smallest over every OTA device in that phase,
-and the i2 ratio is the second stage's current against nominal in that phase. The nominal run
-at tt is given in brackets.
+A copy of each loop bench that prints every bias unit's current and threshold in the held
+operating point, run on the same seeds (build/run_r29/diag), shows two sources of the cg2 offset.
+The first is the copy into the pfet-load diode, because cg2 follows the ratio of a second-stage
+unit's current to a copy unit's. The second is the load level: its mismatch moves cg1 from
+vb_load, the first-stage feedback then holds the first stage's output that much off the replica
+level, and the second stage's current moves with it. The replica diode drops out, because the
+second stage and the copy share its level, and the tail diode cancels between the load level and
+the tail. The first OTA is the more sensitive, because 30 of its 56 pfet-load units are under
+feedback, and a 1% current error moves its cg2 by about 2.5 mV against 1.5 mV in the second OTA.
 
-==== ==== ====== ====== ================== ================== ===================
-ota  mode sample cg2 mV output cm V        margin mV, device  i2 ratio
-==== ==== ====== ====== ================== ================== ===================
-ota1 0    6      -15.0  0.878 (0.888)      190 xinp (199)     1.047 (1.060)
-ota1 1    6      -10.4  0.886 (0.897)      171 xinn (181)     1.026 (1.019)
-ota2 0    7      -14.0  0.868 (0.881)      155 xinp (169)     1.201 (1.050)
-ota2 1    7      -13.8  0.875 (0.889)      164 xinp (178)     1.199 (1.047)
-==== ==== ====== ====== ================== ================== ===================
-
-At the worst sample the output common mode sits 10 to 14 mV below the nominal run's and 22 to
-33 mV below vcm, and the smallest saturation margin stays on the input pair, at least 155 mV
-against the 50 mV that the plan requires. In the second OTA the sample with the largest offset
-is also the one with the largest second-stage current, 1.201 of nominal, 0.1% outside the 20%
-band. In the first OTA the sample with the largest offset carries 1.047 of nominal, less than the
-nominal run in that phase. Every gain and margin
-row is met in each of these samples.
+The copy therefore has 16 units in the first OTA and 8 in the second, and the first OTA's load
+level 12, where both had 4. The counts were limited by the narrow-mode power. The same bench
+before these counts, with the units just moved into the OTAs, left cg2 outside 10 mV in 16 of 32
+runs, up to 17.4 mV (build/run_r29/mismatch_move), and with the copies alone raised (20 and 8
+units) in 6 (build/run_r29/mismatch_units). The note Replica and load-diode units inside the OTAs
+gives the figures of each step.

@@ -9,7 +9,17 @@ import numpy as np
 from quivra import bitstream, wrdata
 from quivra.mod_dc_post import column
 
-BIAS_LINES = ("vb1_tail", "vb1_rep", "vb1_load", "vb1_pload", "vcmi", "vb2_rep", "vb2_load", "vb2_pload")
+# each bias line's name in the trace and its node in the modulator
+BIAS_LINES = {
+    "vb1_tail": "ib1",
+    "vb1_rep": "xint1.xota.vb1_rep",
+    "vb1_load": "xint1.xota.vb1_load",
+    "vb1_pload": "xint1.xota.vb1_pload",
+    "vcmi": "vcmi",
+    "vb2_rep": "xint2.xota.vb2_rep",
+    "vb2_load": "xint2.xota.vb2_load",
+    "vb2_pload": "xint2.xota.vb2_pload",
+}
 
 # each cmfb: the sensed output pair, the sense node, and the reference capacitor's two plates with
 # the square capacitor sides of Cs and Cr in um
@@ -73,8 +83,8 @@ def trace(data, vdd):
     ph1_ends = np.array([falls[falls < edge][-1] for edge in edges])
 
     table = {"t_ns": (edges - move) * 1e9}
-    for line in BIAS_LINES:
-        table[line] = np.interp(edges, time, node(data, line))
+    for line, path in BIAS_LINES.items():
+        table[line] = np.interp(edges, time, node(data, path))
     for stage in ("xint1.xota", "xint2.xota"):
         table[f"{stage}.tail"] = np.interp(edges, time, node(data, f"{stage}.tail"))
         for gate in ("cg1", "cg2"):

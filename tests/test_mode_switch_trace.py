@@ -23,9 +23,9 @@ def record(ratio=RATIO, shift_step=-0.3):
     data = {"time": time, "v(clk)": np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)}
     data["v(xdut.clear_n)"] = np.maximum(step(time, 5 * PERIOD, CLEAR_START), step(time, CLEAR_END))
     data["v(xdut.bias_wide)"] = step(time, MOVE)
-    for line in mode_switch_trace.BIAS_LINES:
-        data[f"v(xdut.{line})"] = np.full_like(time, 0.7)
-    data["v(xdut.vb1_rep)"] = np.where(time > MOVE, 0.75, 0.65)
+    for path in mode_switch_trace.BIAS_LINES.values():
+        data[f"v(xdut.{path})"] = np.full_like(time, 0.7)
+    data["v(xdut.xint1.xota.vb1_rep)"] = np.where(time > MOVE, 0.75, 0.65)
     for stage in ("xint1.xota", "xint2.xota"):
         for name in ("tail", "cg1", "cg2", "cm1", "cm2", "r1pa", "r1pb", "r2pa", "r2pb"):
             data[f"v(xdut.{stage}.{name})"] = np.full_like(time, 0.5)

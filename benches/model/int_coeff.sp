@@ -103,12 +103,12 @@ rclear clear_s clear_n 50
 
 xclock clk clear_n mode ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
 + gph1 gph1_b gph2 gph2_b gdis gdis_b latch vddd vssd quivra_clockgen
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi ib1 ib2 vdda vssa quivra_bias
 xint1 vinp vinn v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b
-+ gph1 gph1_b gph2 gph2_b gdis gdis_b vb1_tail vb1_load vb1_rep vb1_pload vdda vssa vddd vssd quivra_integrator1
++ gph1 gph1_b gph2 gph2_b gdis gdis_b ib1 vdda vssa vddd vssd quivra_integrator1
 xint2 v1p v1n v2p v2n d d_b vcm vcmi vrefp vrefn
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b vb2_tail vb2_load vb2_rep vb2_pload vdda vssa vddd vssd quivra_integrator2
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph2t ph2t_b clr clr_b ib2 vdda vssa vddd vssd quivra_integrator2
 
 * the comparator loads v2 and the latch line, its own decision is left unused
 xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator

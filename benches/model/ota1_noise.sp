@@ -26,7 +26,7 @@ cvrefn vrefn 0 100p
 iiref vdda iref 10u
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
-xbias iref mode vcmi vb1_tail vb1_load vb1_rep vb1_pload vb2_tail vb2_load vb2_rep vb2_pload vdda vssa quivra_bias
+xbias iref mode vcmi ib1 vdda vdda vssa quivra_bias $ the second ota's current returns to vdda
 
 * clock period, read back by the control block
 vtclk tclk_n 0 {tclk}
@@ -104,7 +104,7 @@ xcin2 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcin3 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcin4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-xdut gatep gaten v1p v1n vcm ph1 ph1_b ph2 ph2_b vb1_tail vb1_load vb1_rep vb1_pload vdda_ota vssa quivra_ota1
+xdut gatep gaten v1p v1n vcm ph1 ph1_b ph2 ph2_b ib1 vdda_ota vssa quivra_ota1
 
 xclrsump sump clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclrsumn sumn clr vcmi vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

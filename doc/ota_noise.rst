@@ -13,7 +13,7 @@ Summaries
 ---------
 
 Each figure is the noise held on Ci1 in V^2, followed by the shares of the first OTA's tail
-reference chain in the bias block (xref, xt1a1, xt1b1, xmode1, xd1tail), the first-stage loads
+reference chain in the bias block (xref, xt1a1, xt1b1 and xmode1 in the bias block, the tail diode xd1tail in the OTA since the replicas moved), the first-stage loads
 (xldcp, xldcn), the input pair and the second stage (xcsp, xcsn, xpfp, xpfn, xpcp, xpcn). The
 runs were made in the lead's work tree with ``signoff sim tools/noise.toml ota1_noise``.
 

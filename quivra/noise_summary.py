@@ -12,7 +12,7 @@ MODEL = re.compile(r"\.msky130_fd_pr__\w+$")
 
 # device groups for the summary
 GROUPS = (
-    ("tail reference chain", re.compile(r"^xbias\.(xref|xt1|xmode1|xd1tail)")),
+    ("tail reference chain", re.compile(r"^xbias\.(xref|xt1|xmode1)|^xdut\.xd1tail")),
     ("bias, other", re.compile(r"^xbias\.")),
     ("input pair", re.compile(r"^xdut\.xin[pn]$")),
     ("tail", re.compile(r"^xdut\.xtail$")),

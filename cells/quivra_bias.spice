@@ -13,15 +13,15 @@ xmode1 vb1_tail mode t1sw vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 xd1tail1 vb1_tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd1tail2 vb1_tail vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* first ota load level, four units from four
+* first ota load level, four units from four, each a unit of the first ota's loads
 xp1load1 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1load2 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1load3 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1load4 vb1_load vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1load1 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xd1load2 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xd1load3 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xd1load4 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd1load1 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load2 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load3 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd1load4 vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * first ota replica, four units of the second-stage nfet at 10 ua each in wide mode
 xp1rep1 vb1_rep vb1_tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,8 +51,8 @@ xd1pl3 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=
 xd1pl4 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd1pl5 d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xr1pl d1pl vb1_pload vssa sky130_fd_pr__res_high_po_0p69 l=88 $ about 0.42 v drop, puts the copy and diode at the second stage's drain voltage
-xs1pl1 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xs1pl2 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1pl1 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1pl2 vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * second ota, always at full current
 * its level shift is longer, which centres the second ota's cg2 on vb2_pload over the corners

@@ -9,8 +9,10 @@ xinp o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.
 xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
 * first-stage loads, 30 units per side, all under common-mode feedback
-xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
-xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
+* long narrow units run at about 0.27 v of overdrive, which halves their gm against the input pair's and
+* with it their share of the noise held on ci1
+xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=30 m=30
+xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=30 m=30
 
 * second stage, 55 replica units, and its pfet loads, 56 units of the load diode
 * the extra load unit and a common-mode share above half centre cg2 on vb1_pload over the corners and modes
@@ -22,10 +24,29 @@ xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=
 xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
 
 * miller compensation with nulling resistor
-xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=0.5 $ short, a longer one flattened the loop gain and cost margin at ss_cold in ph1
-xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=0.5
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf, sets slew near 720 v/us and 58.7 deg at the highest crossover
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* the narrow resistor is at its kit minimum length of 0.5 um, so a lower value needs the wide one
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_1p41 l=1.8 $ about 690 ohm at tt, more flattens the loop gain near crossover at ss_cold in ph1, less costs margin at ff_hot in narrow mode
+xrzn o1n zn vssa sky130_fd_pr__res_high_po_1p41 l=1.8
+xccp1 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ ten units a side, about 1.03 pf, hold the margins with the floorplan's wire loads
+xccp2 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp3 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp4 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp5 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp6 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp7 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp8 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp9 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp10 zp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn1 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn2 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn3 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn4 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn5 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn6 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn7 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn8 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn9 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccn10 zn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * first-stage cmfb, level from the second-stage replica
 * minimum transmission gates, since each refreshes a capacitor of a few tens of ff once a clock
@@ -75,10 +96,16 @@ xs2nb2n r2nb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as
 xs2nb2p r2nb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 
-* wire load estimates
-cwire_o1p o1p vssa 10f
-cwire_o1n o1n vssa 10f
-cwire_cm1 cm1 vssa 3f
-cwire_cm2 cm2 vssa 3f
-cwire_tail tail vssa 10f
+* wire load estimates from the floorplan, in the OTA floorplans document
+* the miller capacitors' bottom plates face zp and zn, where the nulling resistor puts their pole above 10 ghz
+cwire_o1p o1p vssa 37f
+cwire_o1n o1n vssa 37f
+cwire_o1 o1p o1n 6f
+cwire_outp outp vssa 39f
+cwire_outn outn vssa 39f
+cwire_zp zp vssa 20f
+cwire_zn zn vssa 20f
+cwire_cm1 cm1 vssa 9f
+cwire_cm2 cm2 vssa 11f
+cwire_tail tail vssa 19f
 .ends quivra_ota1

@@ -73,10 +73,16 @@ xs2nb2n r2nb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as
 xs2nb2p r2nb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 
-* wire load estimates
-cwire_o1p o1p vssa 5f
-cwire_o1n o1n vssa 5f
-cwire_cm1 cm1 vssa 2f
-cwire_cm2 cm2 vssa 2f
-cwire_tail tail vssa 5f
+* wire load estimates from the floorplan, in the OTA floorplans document
+* the miller capacitors' bottom plates face zp and zn, where the nulling resistor puts their pole above 10 ghz
+cwire_o1p o1p vssa 18f
+cwire_o1n o1n vssa 18f
+cwire_o1 o1p o1n 1f
+cwire_outp outp vssa 24f
+cwire_outn outn vssa 24f
+cwire_zp zp vssa 4f
+cwire_zn zn vssa 4f
+cwire_cm1 cm1 vssa 6f
+cwire_cm2 cm2 vssa 7f
+cwire_tail tail vssa 8f
 .ends quivra_ota2

@@ -193,16 +193,16 @@ xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 
 * wire load estimates from the floorplan, in the OTA floorplans document
 * the miller capacitors' bottom plates face zp and zn, where the nulling resistor puts their pole above 10 ghz
-cwire_o1p o1p vssa 37f
-cwire_o1n o1n vssa 37f
-cwire_o1 o1p o1n 6f
-cwire_outp outp vssa 39f
-cwire_outn outn vssa 39f
+cwire_o1p o1p vssa 38f
+cwire_o1n o1n vssa 38f
+cwire_o1 o1p o1n 7f
+cwire_outp outp vssa 41f
+cwire_outn outn vssa 41f
 cwire_zp zp vssa 20f
 cwire_zn zn vssa 20f
 cwire_cm1 cm1 vssa 9f
 cwire_cm2 cm2 vssa 11f
-cwire_tail tail vssa 19f
+cwire_tail tail vssa 21f
 cwire_vb1_rep vb1_rep vssa 20f
 cwire_vb1_load vb1_load vssa 20f
 cwire_vb1_pload vb1_pload vssa 20f

@@ -132,11 +132,11 @@ xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 
 * wire load estimates from the floorplan, in the OTA floorplans document
 * the miller capacitors' bottom plates face zp and zn, where the nulling resistor puts their pole above 10 ghz
-cwire_o1p o1p vssa 18f
-cwire_o1n o1n vssa 18f
+cwire_o1p o1p vssa 17f
+cwire_o1n o1n vssa 17f
 cwire_o1 o1p o1n 1f
-cwire_outp outp vssa 24f
-cwire_outn outn vssa 24f
+cwire_outp outp vssa 23f
+cwire_outn outn vssa 23f
 cwire_zp zp vssa 4f
 cwire_zn zn vssa 4f
 cwire_cm1 cm1 vssa 6f

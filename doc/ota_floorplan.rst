@@ -36,8 +36,8 @@ The first OTA's input pair is drawn as 24 fingers of 10/1 um a side and the seco
 side. The schematic's single devices of 240 and 40 um sit in other model bins than 10 um
 fingers (the kit's drain current does not scale with width), so the extracted OTA must be
 compared with a schematic whose pair is built from the same fingers. The same holds for the
-level-shift resistors, which are placed as series segments (8 of l = 11 um for the first OTA's
-88 um, 5 of l = 29 um for the second's 145 um), so the schematic must carry the segments
+level-shift resistors, which are placed as series segments (4 of l = 11 um for the first OTA's
+44 um, 5 of l = 14.5 um for the second's 72.5 um), so the schematic must carry the segments
 before LVS.
 
 Device groups
@@ -52,26 +52,26 @@ in the second stage's rows (half on each side), and the pfet-load diode beside t
 Group       Contents                                         Rows           First OTA      Second OTA
                                                                             (um)           (um)
 =========== ================================================ ============== ============== ==============
-tail        tail, tail diode (2), load level (4), replica    3 / 2          35.1 x 28.0    20.9 x 18.6
-            (8), all pfet 2/1 units: 74 and 28
+tail        tail, tail diode (2), load level (12), replica   3 / 2          30.0 x 37.3    20.9 x 18.6
+            (8), all pfet 2/1 units: 82 and 28
 pair        pfet_01v8_lvt 10/1 fingers, both sides           2              33.8 x 34.6    8.0 x 34.6
             interleaved in common centroid: 48 and 8
-loads       first-stage loads, load diodes (4), level-shift  3 / 1          55.2 x 23.5    28.7 x 8.8
-            sinks (2), common centroid: 66 nfet 0.5/2
+loads       first-stage loads, load diodes (12), level-shift 3 / 1          64.4 x 23.5    28.7 x 8.8
+            sinks (4), common centroid: 76 nfet 0.5/2
             and 20 nfet 1.5/1 units
-stage_p,    second stage and half of the replica (4) and     3 / 2          17.7 x 26.3    9.0 x 17.5
-stage_n     copy (4), nfet_01v8_lvt 1.45/0.5: 59 and 17 a
+stage_p,    second stage and half of the replica (4) and     3 / 2          19.2 x 26.3    9.8 x 17.5
+stage_n     copy (16 and 8), nfet_01v8_lvt 1.45/0.5: 65 and 19 a
             side
 pload_p,    second-stage pfet loads, pfet 5/1 units: 56 and  3 / 2          27.4 x 37.0    11.9 x 24.6
 pload_n     13 a side
-pload_diode pfet-load diode, 5 pfet 5/1 units                1              9.3 x 12.3     9.3 x 12.3
+pload_diode pfet-load diode, 18 and 10 pfet 5/1 units        1              26.1 x 12.3    15.8 x 12.3
 cc_p, cc_n  Miller capacitors, MIM units 7 x 7 um (10 a      5 / 1          19.4 x 48.4    12.2 x 12.2
             side) and 9.5 x 9.5 um (1 a side)
 rz_p, rz_n  nulling resistors, res_high_po_1p41 l = 1.8 um   1              2.8 x 6.4      2.1 x 9.1
             and res_high_po_0p69 l = 4.5 um
 cmfb1,      CMFB switches, 8 nfet and 8 pfet each            2              14.0 x 14.6    14.0 x 14.6
 cmfb2
-copy_res    level-shift resistor segments                    1              16.7 x 15.6    10.4 x 33.6
+copy_res    level-shift resistor segments                    1              8.4 x 15.6     10.4 x 19.1
 cs1, cr1,   CMFB sense and refresh capacitors, two each      1              17.4, 14.4,    12.4, 10.4,
 cs2, cr2                                                                    21.4, 16.4     15.4, 12.4
                                                                             wide           wide
@@ -89,7 +89,7 @@ groups mirrors about it:
 3. cmfb1, copy_res, loads, cmfb2
 4. cs1, cr1, gate_res, cs2, cr2
 
-The first OTA's cell is 131.5 x 128.5 um and the second's 76.0 x 109.6 um. The Miller
+The first OTA's cell is 134.7 x 128.8 um and the second's 76.0 x 95.1 um. The Miller
 capacitors' bottom plates (metal3) face the nulling resistors, so their capacitance to the
 substrate loads zp and zn, where it forms a pole above 10 GHz with the resistor, and not the
 outputs. The CMFB sense capacitors' bottom plates face cm1 and cm2 for the same reason.
@@ -105,12 +105,12 @@ one group to the centre of the next, 0.4 um wide and with no neighbour counted.
 Net  Connects                                            Metal2  Metal3  Ground   Partner
                                                          (um)    (um)    (fF)     (fF)
 ==== =================================================== ======= ======= ======== ========
-o1   pair drains, loads, stage gates, rz, cmfb1, cs1     345.4   153.2   36.5     6.1
-out  pload drains, stage drains, cc, cmfb2, cs2          278.8   184.0   39.4     none
-tail tail drains, pair sources                           218.7   6.2     19.1     none
+o1   pair drains, loads, stage gates, rz, cmfb1, cs1     377.6   142.6   37.6     6.9
+out  pload drains, stage drains, cc, cmfb2, cs2          283.7   192.6   40.5     none
+tail tail drains, pair sources                           233.3   14.5    21.1     none
 z    rz to cc, with cc's bottom plates                   0       14.1    19.7     none
-cm1  cs1 bottom plates, gate_res, cmfb1                  20.1    44.5    8.6      none
-cm2  cs2 bottom plates, gate_res, cmfb2                  20.1    50.5    10.5     none
+cm1  cs1 bottom plates, gate_res, cmfb1                  20.1    44.9    8.6      none
+cm2  cs2 bottom plates, gate_res, cmfb2                  20.1    50.9    10.5     none
 ==== =================================================== ======= ======= ======== ========
 
 The table is the first OTA's, for each side. The second OTA's figures are:
@@ -119,12 +119,12 @@ The table is the first OTA's, for each side. The second OTA's figures are:
 Net  Metal2  Metal3  Ground   Partner
      (um)    (um)    (fF)     (fF)
 ==== ======= ======= ======== ========
-o1   123.5   98.4    17.7     1.2
-out  172.3   115.7   24.4     none
-tail 90.6    6.2     8.2      none
+o1   110.5   99.2    16.7     1.2
+out  152.1   120.1   23.1     none
+tail 90.6    9.4     8.5      none
 z    0       10.1    3.7      none
-cm1  23.6    28.5    6.0      none
-cm2  23.6    33.5    7.3      none
+cm1  16.4    28.5    5.4      none
+cm2  16.4    33.5    6.7      none
 ==== ======= ======= ======== ========
 
 Only o1p and o1n run side by side, in the pair's and the loads' common-centroid rows, and
@@ -156,7 +156,8 @@ line). A MIM bottom plate adds its metal3 area and perimeter.
 
 Not counted: the metal1 stubs from each contact column that cross under the straps (about
 5 aF/um of strap), vias, and every device's own junction and gate capacitance, which the models
-carry. Each trunk is taken centre to centre, which overstates the short ones.
+carry. Each trunk is taken centre to centre, which overstates the short ones. The groups hold
+the unit counts after the replica and load-diode units moved into the OTAs.
 
 Schematic estimates
 -------------------
@@ -167,10 +168,10 @@ Each OTA's schematic carries these figures, rounded to 1 fF, under "wire load es
 Element           First OTA    Second OTA
                   (fF)         (fF)
 ================= ============ =============
-o1p, o1n to vssa  37           18
-o1p to o1n        6            1
-outp, outn        39           24
-tail              19           8
+o1p, o1n to vssa  38           17
+o1p to o1n        7            1
+outp, outn        41           23
+tail              21           8
 zp, zn            20           4
 cm1               9            6
 cm2               11           7

@@ -124,10 +124,11 @@ quivra_refswitch   DAC switches from vrefp (pfet_01v8_lvt) and vrefn (nfet_01v8)
                    sampling capacitors' plates on ph2d, gated by the decision
 quivra_ota1        two-stage Miller OTA, pfet_01v8_lvt input pair at vcmi, switched-capacitor
                    CMFB on both stages, first-stage reference from a replica of the
-                   second-stage nfet
+                   second-stage nfet; makes its own tail, load, replica and pfet-load
+                   levels from one bias current
 quivra_ota2        the same topology sized for Cs2 = 0.5 pF and Ci2 = 1 pF
-quivra_bias        mirrors of iref, vcmi, replica levels, and the switch that halves the
-                   first OTA's currents in narrow mode
+quivra_bias        mirrors of iref, one sink current per OTA, vcmi, and the switch that
+                   halves the first OTA's current in narrow mode
 quivra_comparator  StrongARM latch with an nfet_01v8_lvt pair, SR latch and output drivers
 quivra_clockgen    non-overlapping ph1 and ph2, delayed ph1d and ph2d, transfer phase, clear,
                    resonator phases and the comparator's latch clock
@@ -153,7 +154,8 @@ thermal noise. The comparator bench finds its trip points on a staircase whose f
 0.1 mV, and the hysteresis is below that step at every corner, so the model takes the step
 (0.1 mV) as an upper bound of the hysteresis. Thermal noise is a .noise estimate, because ngspice's devices are silent in
 transient and it has no periodic noise analysis: kT/C of Cs1 at the corner's temperature
-plus the first OTA's noise held on Ci1 at the end of phase 2, injected into the model as a
+plus the first OTA's noise held on Ci1 at the end of phase 2, with both references at their
+own levels (First OTA noise has the per-device summaries), injected into the model as a
 seeded white sequence. Peak SNDR is taken over -12 to -1 dBFS in 0.5 dB steps with a tone
 near a third of the band (31 kHz narrow, 227 kHz wide), a Hann window, the mean subtracted,
 and DC with its two leakage bins excluded.

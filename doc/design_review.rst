@@ -110,12 +110,12 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The fixed loads carried 48% of their share where the netlist said 60%, so cg1 sat 30 to 50 mV above vb1_load and the second stage ran at about 1.5 times the replica.
      - All first-stage loads are under feedback and built from the load diode's unit. The pfet-load diode sits on a resistor level shift, so the copy and the diode see the second stage's drain voltage, and the second-stage loads are counts of its unit.
-     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs and the first OTA's loads as 0.5/2 um units, whose diode's drain sits a resistor drop below its gate (doc/notes, first-stage load diode at the outputs' drain voltage), cg1 is within -0.7 to 3.3 mV and cg2 within -8.7 to 9.0 mV over the corners and modes (run build/run_lead/loop_final in the lead's work tree). Over mismatch cg2 still leaves the 10 mV band (R21).
+     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg2 is within -9.5 to 7.6 mV in the first OTA and -9.5 to 6.7 mV in the second over the corners and modes (runs build/run_r29/final_CORNER, before the compensation was re-centred). Over mismatch cg2 still leaves the 10 mV band (R21).
    * - R21
      - medium
      - One 1.45/0.5 um replica varies 8 to 11% in current at ss_cold, so the 20% band passed or failed an 8-sample run by luck.
      - The replica and its copy are four repeated units each, so each draws its own mismatch. Devices with m also carry mult, because the kit scales the mismatch sigma with mult.
-     - ``make ota-mismatch`` (8 samples at tt, both modes, both OTAs). After the units moved into the OTAs and the copies grew to 16 and 8 units (doc/notes, replicas inside the OTAs), run build/run_lead/mismatch in the lead's work tree: every sample meets the gain, margin and common-mode margin rows, cg2 leaves its 10 mV band in 5 of 32 runs (up to 15.4 mV) and the first OTA's second-stage current reaches 1.248 of nominal in one narrow-mode sample. Both stand on the pending list.
+     - ``make ota-mismatch`` (8 samples at tt, both modes, both OTAs). After the units moved into the OTAs and the copies grew to 16 and 8 units (doc/notes, replicas inside the OTAs), run build/run_r29/mismatch_final: every sample meets the gain, margin and common-mode margin rows, the second-stage current stays within 0.928 to 1.185 of nominal, and cg2 leaves its 10 mV band in 5 of 32 runs (up to 11.9 mV). That stands on the pending list.
    * - R22
      - medium
      - Against the settled step, settle_ns cannot see a static error, and a clipping error is nonlinear, so one step cannot give the model its a1 and b1.
@@ -130,7 +130,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - medium
      - The first OTA's noise held on Ci1 is about five times the thermal budget, so the stretch row reaches 80 dB only at ss_hot.
      - The per-device noise summary on the differential output at ss_cold, then the first-stage loads at a lower gm than the input pair.
-     - ``make noise-summary`` (First OTA noise): after R30 the first-stage loads gave 55 to 60% of the noise held on Ci1 at every corner. As 0.5/2 um units they give 28 to 42%, and the noise falls by 31 to 34% (1.06e-8 V^2 at ff_hot in narrow mode). The model reads 82.2 dB at ss_cold and 79.3 dB at ff_hot with those loads (run build/run_lead/model_r24). Two further attempts (larger Miller capacitors with more wide-mode current, a narrow-mode Miller capacitor) are recorded in doc/notes, narrow-mode noise against the stretch row. sndr_narrow_stretch is printed at every corner.
+     - ``make noise-summary`` (First OTA noise): after R30 the first-stage loads gave 55 to 60% of the noise held on Ci1 at every corner. As 0.5/2 um units they gave 28 to 42%, the noise fell by 31 to 34% and the model read 82.2 dB at ss_cold and 79.3 dB at ff_hot (run build/run_lead/model_r24), but with the replica units inside the OTAs the first integrator's common mode rang at ss_cold and ss_hot, so the change was withdrawn (doc/notes, first OTA low-gm loads withdrawn). Two further attempts are recorded in doc/notes, narrow-mode noise against the stretch row. sndr_narrow_stretch is printed at every corner.
    * - R25
      - low
      - A bias step during clear moves both integrators' output common modes, and only tt had been run.
@@ -150,12 +150,12 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The first OTA's margins are thin for a layout's wiring (57.85 deg at ff_hot narrow, 58.7 at ss_cold wide).
      - Floorplan wire estimates in the schematic and the compensation re-centred for at least 58 deg.
-     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). The first OTA keeps 74.2 deg at ss_cold in wide mode and 63.3 deg at ff_hot in narrow mode, the second OTA 58.7 deg at ff_hot in wide mode (run build/run_lead/loop_final). The extracted check waits for the drawn OTAs.
+     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). The helper's runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). The sign-off run's figures are in the results table. The extracted check waits for the drawn OTAs.
    * - R29
      - medium
      - The replica and load-diode units that the OTAs copy sit in quivra_bias, which an OTA layout cannot place beside the devices they copy.
      - The units move into each OTA's own subcircuit.
-     - Each OTA makes its own levels from one current that quivra_bias sinks, and the loop benches hold every row at every corner and over the mismatch samples (runs build/run_lead/loop_final and mismatch). LVS of each drawn OTA waits for the layouts.
+     - Each OTA makes its own levels from one current that quivra_bias sinks, and the loop benches hold every row at every corner and over the mismatch samples (runs build/run_r29/final_CORNER and mismatch_final). LVS of each drawn OTA waits for the layouts.
    * - R30
      - high
      - The noise held on Ci1 at ss_cold is 3.7 (narrow) and 7.9 (wide) times its tt value, from the bias block's tail reference chain.

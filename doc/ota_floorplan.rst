@@ -56,9 +56,9 @@ tail        tail, tail diode (2), load level (12), replica   3 / 2          30.0
             (8), all pfet 2/1 units: 82 and 28
 pair        pfet_01v8_lvt 10/1 fingers, both sides           2              33.8 x 34.6    8.0 x 34.6
             interleaved in common centroid: 48 and 8
-loads       first-stage loads, load diodes (12), level-shift 3 / 1          64.4 x 23.5    28.7 x 8.8
-            sinks (4), common centroid: 76 nfet 0.5/2
-            and 20 nfet 1.5/1 units
+loads       first-stage loads, load diodes (12), level-shift 3 / 1          51.9 x 17.6    28.7 x 8.8
+            sinks (4), common centroid: 76 and 20 nfet
+            1.5/1 units
 stage_p,    second stage and half of the replica (4) and     3 / 2          19.2 x 26.3    9.8 x 17.5
 stage_n     copy (16 and 8), nfet_01v8_lvt 1.45/0.5: 65 and 19 a
             side
@@ -89,7 +89,7 @@ groups mirrors about it:
 3. cmfb1, copy_res, loads, cmfb2
 4. cs1, cr1, gate_res, cs2, cr2
 
-The first OTA's cell is 134.7 x 128.8 um and the second's 76.0 x 95.1 um. The Miller
+The first OTA's cell is 134.7 x 123.0 um and the second's 76.0 x 95.1 um. The Miller
 capacitors' bottom plates (metal3) face the nulling resistors, so their capacitance to the
 substrate loads zp and zn, where it forms a pole above 10 GHz with the resistor, and not the
 outputs. The CMFB sense capacitors' bottom plates face cm1 and cm2 for the same reason.
@@ -105,12 +105,12 @@ one group to the centre of the next, 0.4 um wide and with no neighbour counted.
 Net  Connects                                            Metal2  Metal3  Ground   Partner
                                                          (um)    (um)    (fF)     (fF)
 ==== =================================================== ======= ======= ======== ========
-o1   pair drains, loads, stage gates, rz, cmfb1, cs1     377.6   142.6   37.6     6.9
-out  pload drains, stage drains, cc, cmfb2, cs2          283.7   192.6   40.5     none
+o1   pair drains, loads, stage gates, rz, cmfb1, cs1     282.4   136.3   31.3     4.5
+out  pload drains, stage drains, cc, cmfb2, cs2          274.9   186.4   39.3     none
 tail tail drains, pair sources                           233.3   14.5    21.1     none
 z    rz to cc, with cc's bottom plates                   0       14.1    19.7     none
-cm1  cs1 bottom plates, gate_res, cmfb1                  20.1    44.9    8.6      none
-cm2  cs2 bottom plates, gate_res, cmfb2                  20.1    50.9    10.5     none
+cm1  cs1 bottom plates, gate_res, cmfb1                  17.2    38.6    7.8      none
+cm2  cs2 bottom plates, gate_res, cmfb2                  17.2    44.6    9.7      none
 ==== =================================================== ======= ======= ======== ========
 
 The table is the first OTA's, for each side. The second OTA's figures are:
@@ -162,7 +162,10 @@ the unit counts after the replica and load-diode units moved into the OTAs.
 Schematic estimates
 -------------------
 
-Each OTA's schematic carries these figures, rounded to 1 fF, under "wire load estimates":
+Each OTA's schematic carries these figures, rounded to 1 fF, under "wire load estimates". The
+first OTA's come from the plan with its 0.5/2 um loads, whose wider rows lengthen o1 (doc/notes,
+first OTA low-gm loads withdrawn), so they exceed the plan above by up to 7 fF on o1 and 2 fF on
+each output, and were kept as they were simulated:
 
 ================= ============ =============
 Element           First OTA    Second OTA
@@ -184,7 +187,7 @@ With the estimates in, the first OTA's compensation was re-centred (see the note
 estimates): ten 7 x 7 um MIM units a side for Cc, about 1.03 pF, against one 20 x 20 um
 capacitor of 0.8 pF, and res_high_po_1p41 of l = 1.8 um for Rz (about 690 ohm at tt) against
 res_high_po_0p69 of l = 0.5 um (about 760 ohm). The second OTA keeps its compensation. The
-first OTA's first-stage loads are the long narrow units (nfet 0.5/2 um). The loop benches ran
+first OTA's first-stage loads were then the long narrow units (nfet 0.5/2 um), since withdrawn. The loop benches ran
 in both modes without mismatch (build/run_r28, folders p24_loops_ff_hot, p24_loops_ss_cold, p24_loops_ss_hot, p24_loops_tt). Margins and common-mode margins
 are in degrees, crossovers in MHz, and the crossover is that of the phase with the lower margin
 (ph1 everywhere except the second OTA at tt in narrow mode, ph2).

@@ -51,10 +51,13 @@ ff_hot   narrow 1.53e-8   0.1%  59.6% 18.3% 15.5%
 ff_hot   wide   1.60e-8   0.3%  57.3% 18.7% 15.5%
 ======== ====== ========= ===== ===== ===== ======
 
-The first-stage loads then gave 55 to 60% at every corner. They were units of 1.5/1 um with a
-gm 8% above the input pair's at tt. They are now units of 0.5/2 um, with the bias block's load
-diode and the pfet-load sink built from the same unit, and the noise held on Ci1 falls by 31
-to 34% (run build/noise/r24).
+The first-stage loads then gave 55 to 60% at every corner. They are units of 1.5/1 um with a
+gm 8% above the input pair's at tt. As units of 0.5/2 um, with the load diode and the pfet-load
+sink built from the same unit, the noise held on Ci1 fell by 31 to 34% (run build/noise/r24,
+below). That change was withdrawn, because with the replica units moved into the OTAs the first
+integrator's common mode rang at ss_cold and ss_hot (doc/notes, first OTA low-gm loads
+withdrawn), so the landed design keeps the second table's figures, less what the larger Miller
+capacitors of the re-centred compensation take off.
 
 ======== ====== ========= ===== ===== ===== ======
 corner   mode   V^2       chain loads pair  second

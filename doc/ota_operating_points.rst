@@ -16,11 +16,8 @@ Units
 ==== ============= ========== ============ ==================================================
 Unit Device        W/L (um)   Wide mode    Used for
 ==== ============= ========== ============ ==================================================
-NU   nfet_01v8     1.5/1      5 uA         reference diode and its mirrors, the second OTA's
-                                           first-stage loads, their diodes and its level-shift
-                                           sinks, vcmi sink
-NL   nfet_01v8     0.5/2      5 uA         the first OTA's first-stage loads, their diodes and
-                                           its level-shift sinks
+NU   nfet_01v8     1.5/1      5 uA         reference diode and its mirrors, first-stage loads
+                                           and their diodes, vcmi sink, level-shift sinks
 PU   pfet_01v8     2/1        5 uA         tail diodes, tails, mirrors into the load diodes,
                                            replicas and vcmi
 RU   nfet_01v8_lvt 1.45/0.5   10 uA        replicas, their copies, second stages, vcmi level
@@ -35,15 +32,14 @@ Branch                                              First OTA     Second OTA
 =================================================== ============= =============
 tail (PU)                                           60            14
 input pair, each side (pfet_01v8_lvt, l = 1 um)     240 um        40 um
-first-stage loads per side, all common-mode         30 NL         7 NU
+first-stage loads per side, all common-mode         30 NU         7 NU
 second stage per side                               55 RU         13 RU
 second-stage loads per side, fixed and common-mode  26 + 30 PL    0 + 13 PL
 tail diode                                          2 PU          2 PU
-load diode and its mirror                           12 NL, 12 PU  4 NU, 4 PU
+load diode and its mirror                           12 NU, 12 PU  4 NU, 4 PU
 replica and its mirror                              4 RU, 8 PU    4 RU, 8 PU
 copy, pfet-load diode, level-shift sink             16 RU, 18 PL, 8 RU, 10 PL,
-                                                    4 NL          4 NU
-load diode's drain resistor (res_high_po_0p69)      l = 7 um      none
+                                                    4 NU          4 NU
 level-shift resistor (res_high_po_0p69)             l = 44 um     l = 72.5 um
 Miller capacitor per side (cap_mim_m3_1)            10 x 7 x 7 um 9.5 x 9.5 um
 nulling resistor per side                           1p41, 1.8 um  0p69, 4.5 um
@@ -82,20 +78,23 @@ is the smallest drain-source voltage above the saturation voltage over every OTA
 phases, and the device column names it. cg1 and cg2 are the common-mode control voltages less
 vb_load and vb_pload, and idd is the OTA's own supply current, its bias levels included.
 
-First OTA, run build/run_lead/loop_final in the lead's work tree at commit ddf33aa
-(signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at mode=0,1):
+First OTA, runs build/run_r29/tt_final and build/run_r29/final_CORNER
+(signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner CORNER --samples 0 --at mode=0,1 -j 2).
+These runs predate the floorplan's wire estimates and the first OTA's re-centred compensation
+(OTA floorplans), so their margins and crossovers are not the landed design's; the sign-off
+run's figures at every corner are in the results table:
 
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    68.9    72.2   1     85.7      123        80         1.055    220       xinn   1.3    -3.1   0.4         0.872
-tt      1    67.0    76.8   1     76.3      235        143        1.016    195       xinn   1.6    4.6    1.3         1.690
-ss_cold 0    70.2    86.3   1     86.1      141        114        1.016    289       xinn   0.8    -8.7   0.6         0.836
-ss_cold 1    69.5    74.2   1     75.8      448        295        0.961    273       xinn   0.2    -1.8   0.7         1.609
-ss_hot  0    68.3    76.8   1     84.3      100        70         1.046    243       xinp   2.1    -3.2   0.7         0.865
-ss_hot  1    65.8    83.9   1     70.8      203        137        1.018    208       xinp   3.3    3.0    1.7         1.686
-ff_hot  0    66.4    63.3   1     85.6      119        78         1.099    157       xinp   1.6    3.1    1.0         0.902
-ff_hot  1    63.2    67.1   1     76.7      203        129        1.063    128       xinp   2.7    9.0    2.1         1.756
+tt      0    67.9    66.7   1     97.1      150        95         1.062    199       xinp   0.1    -4.2   0.8         0.873
+tt      1    66.3    68.8   1     93.8      287        174        1.021    181       xinn   -0.1   3.0    0.4         1.700
+ss_cold 0    69.7    81.2   1     97.0      178        143        1.023    253       xinp   -0.1   -9.5   0.9         0.834
+ss_cold 1    69.2    58.6   1     93.4      543        378        0.962    252       xinn   -0.4   -4.1   0.8         1.620
+ss_hot  0    68.2    71.1   1     96.4      123        86         1.041    227       xinn   -0.2   -1.8   0.7         0.861
+ss_hot  1    66.3    74.4   1     91.5      256        172        0.996    204       xinn   -0.6   6.9    0.3         1.672
+ff_hot  0    65.4    58.1   1     97.7      142        92         1.089    148       xinn   0.3    2.4    0.3         0.902
+ff_hot  1    62.9    60.4   1     94.1      244        153        1.062    126       xinn   0.2    7.6    0.9         1.761
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 Second OTA, from the same runs:
@@ -103,14 +102,14 @@ Second OTA, from the same runs:
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    65.4    65.9   2     98.0      257        143        1.049    170       xinp   -0.2   2.9    0.4         0.507
-tt      1    65.8    66.0   2     98.7      243        144        1.048    179       xinn   -0.2   2.1    0.5         0.508
-ss_cold 0    67.0    71.0   1     98.3      363        191        1.056    186       xinn   -0.4   -9.3   0.8         0.491
-ss_cold 1    67.8    73.9   1     99.1      323        191        1.037    209       xinp   -0.4   -7.3   1.1         0.489
-ss_hot  0    66.0    71.4   1     96.8      220        119        0.991    206       xinp   -0.7   6.9    0.2         0.497
-ss_hot  1    66.0    70.4   1     97.7      204        119        1.008    209       xinn   -0.7   6.4    0.2         0.497
-ff_hot  0    63.3    60.9   1     97.8      230        138        1.096    140       xinp   -0.1   6.1    0.7         0.524
-ff_hot  1    63.3    58.7   1     98.8      219        138        1.081    140       xinn   0.0    6.1    0.9         0.522
+tt      0    65.4    68.2   2     97.9      263        146        1.051    169       xinp   -0.2   2.8    0.4         0.507
+tt      1    65.7    68.3   2     98.7      248        147        1.050    178       xinn   -0.2   1.8    0.5         0.508
+ss_cold 0    67.0    75.3   1     98.2      378        195        1.058    185       xinp   -0.4   -9.5   0.7         0.491
+ss_cold 1    67.8    78.0   1     99.0      334        196        1.038    208       xinp   -0.4   -7.5   1.1         0.489
+ss_hot  0    65.9    73.7   2     96.8      225        122        0.992    206       xinn   -0.7   6.7    0.2         0.497
+ss_hot  1    66.0    73.6   1     97.7      209        122        1.009    209       xinp   -0.7   6.2    0.2         0.497
+ff_hot  0    63.2    63.9   2     97.7      236        141        1.104    140       xinn   -0.1   4.9    0.7         0.527
+ff_hot  1    63.3    61.9   1     98.7      225        141        1.089    139       xinp   -0.0   5.1    0.9         0.524
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 The i2 ratio is the second stage's current against its nominal value (550 uA per side wide and
@@ -126,9 +125,8 @@ Device operating points
 
 Wide mode, ph2 configuration (the integrating phase), from the runs named in each heading. The
 margin is vds less vdsat, and every value is the magnitude that ngspice reports for the kit's
-inner model. These tables predate the first OTA's 0.5/2 um loads and its re-centred compensation,
-so its xldcp and xldcn rows no longer hold (the loads now run near 0.27 V of overdrive in narrow
-mode, doc/notes, narrow-mode noise against the stretch row), and they were not taken again.
+inner model. These devices have not changed since those runs, and the first OTA's rows at tt in
+build/run_r29/tt_final agree with its table within 1.5 uA and 2 mV.
 
 First OTA at tt, build/run_ota/e6/ota1_loop_tt
 
@@ -272,52 +270,51 @@ Mismatch
 The replicas, their copies and the bias mirrors are repeated instances, and every device with
 m carries mult of the same value, so the kit gives each its own draw with the mismatch of its
 area. ``make ota-mismatch`` runs both loop benches over eight fixed-seed samples at tt in both
-modes. The run below is build/run_lead/mismatch in the lead's work tree at commit ddf33aa (the
-same command as make ota-mismatch). Each
+modes. The run below, made before the first OTA's compensation was re-centred, is build/run_r29/mismatch_final (make ota-mismatch JOBS=3, that is signoff
+sim signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at mode=0,1 -j 3). Each
 sample draws in the order of the devices in the netlist, so a netlist change draws new samples.
 
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 ota  mode sample gain dB pm deg cm pm deg i2 ratio margin mV cg1 mV cg2 mV
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
-ota1 0    1      68.8    70.7   86.9      0.916    215       1.2    -6.7
-ota1 0    2      69.4    70.6   85.8      0.971    242       -2.0   7.9
-ota1 0    3      67.6    70.6   86.3      0.966    177       -0.2   -9.2
-ota1 0    4      69.1    71.4   83.9      1.085    234       0.8    2.0
-ota1 0    5      69.7    72.6   83.7      1.128    267       2.9    -5.8
-ota1 0    6      69.2    71.1   85.3      0.980    234       1.0    1.6
-ota1 0    7      68.5    73.5   89.8      1.119    206       1.4    -5.3
-ota1 0    8      69.9    74.9   82.8      1.248    282       5.3    -10.2
-ota1 1    1      67.0    76.2   78.3      0.904    189       1.8    -3.0
-ota1 1    2      67.8    76.0   76.2      0.936    217       -1.8   15.4
-ota1 1    3      65.4    75.9   78.4      0.944    152       0.2    -4.5
-ota1 1    4      67.4    75.9   74.4      1.005    209       0.8    10.1
-ota1 1    5      68.0    76.7   72.6      1.076    239       3.1    2.0
-ota1 1    6      67.5    76.4   75.5      0.971    208       1.5    8.4
-ota1 1    7      66.3    77.5   79.8      1.082    180       2.0    1.9
-ota1 1    8      68.2    78.2   71.4      1.158    255       5.6    -4.4
-ota2 0    1      65.0    65.2   100.7     0.926    159       0.8    4.9
-ota2 0    2      66.2    66.7   95.2      1.039    189       -0.3   -4.1
-ota2 0    3      62.8    66.0   97.9      0.978    117       0.4    -9.3
-ota2 0    4      65.6    66.3   96.9      1.111    180       -2.8   1.9
-ota2 0    5      67.2    65.3   97.7      0.974    224       -0.3   10.5
-ota2 0    6      65.9    66.2   98.2      1.066    180       -3.1   10.8
-ota2 0    7      64.3    67.3   99.2      1.182    152       0.5    -2.5
-ota2 0    8      67.7    65.4   97.6      0.967    246       -1.9   8.6
-ota2 1    1      65.6    65.3   101.4     0.934    170       0.7    3.9
-ota2 1    2      66.5    66.8   96.0      1.037    197       -0.3   -4.0
-ota2 1    3      63.5    66.1   98.7      1.017    128       0.4    -9.1
-ota2 1    4      65.9    65.9   97.7      1.112    187       -2.9   -2.0
-ota2 1    5      67.4    65.2   98.5      0.981    233       -0.3   9.6
-ota2 1    6      66.1    66.3   99.0      1.067    187       -3.1   9.7
-ota2 1    7      64.7    66.7   100.0     1.182    160       0.4    -2.5
-ota2 1    8      67.9    65.6   98.3      0.976    257       -1.9   7.6
+ota1 0    1      67.7    67.5   98.4      0.962    192       -0.4   -5.8
+ota1 0    2      68.5    64.5   98.6      0.946    220       -2.0   2.6
+ota1 0    3      66.2    65.6   92.4      0.976    152       -0.9   3.6
+ota1 0    4      68.2    66.2   94.4      1.119    211       0.7    5.4
+ota1 0    5      68.9    68.4   100.6     1.164    245       1.7    -11.1
+ota1 0    6      68.2    66.5   96.6      1.031    210       -0.9   -3.4
+ota1 0    7      67.6    67.1   96.5      1.072    190       0.5    6.9
+ota1 0    8      69.2    69.3   95.9      1.182    267       1.7    -3.3
+ota1 1    1      66.2    69.2   96.4      0.949    174       -0.6   -1.0
+ota1 1    2      67.2    68.0   95.0      0.932    202       -2.2   6.1
+ota1 1    3      64.2    68.8   89.9      0.963    134       -1.0   7.3
+ota1 1    4      66.7    68.1   91.0      1.030    195       0.5    10.6
+ota1 1    5      67.5    67.8   96.2      1.099    227       1.5    -5.0
+ota1 1    6      66.7    69.1   93.1      1.015    191       -1.1   3.9
+ota1 1    7      65.9    69.0   93.1      1.042    172       0.3    11.9
+ota1 1    8      68.0    68.7   91.7      1.108    249       1.4    4.8
+ota2 0    1      65.0    67.4   100.6     0.928    158       0.8    4.6
+ota2 0    2      66.2    69.0   95.1      1.041    188       -0.3   -4.4
+ota2 0    3      62.7    68.2   97.8      1.021    117       0.4    -9.6
+ota2 0    4      65.6    68.6   96.8      1.113    179       -2.8   -2.1
+ota2 0    5      67.2    67.6   97.6      0.975    223       -0.3   10.4
+ota2 0    6      65.8    68.5   98.1      1.068    179       -3.1   10.5
+ota2 0    7      64.3    69.6   99.2      1.185    151       0.5    -2.8
+ota2 0    8      67.7    67.7   97.5      0.969    245       -1.9   8.3
+ota2 1    1      65.5    67.5   101.3     0.936    170       0.7    3.7
+ota2 1    2      66.4    69.1   96.0      1.039    196       -0.3   -4.2
+ota2 1    3      63.4    68.3   98.6      1.018    127       0.4    -9.3
+ota2 1    4      65.9    68.7   97.7      1.112    187       -2.9   -2.1
+ota2 1    5      67.4    67.7   98.4      0.982    233       -0.3   9.5
+ota2 1    6      66.1    68.6   98.9      1.069    186       -3.1   9.6
+ota2 1    7      64.6    69.7   99.9      1.184    159       0.4    -2.8
+ota2 1    8      67.9    67.8   98.3      0.977    256       -1.9   7.4
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 
-Every sample meets the gain, margin and common-mode margin rows (at least 62.8 dB, 65.2 deg and
-71.4 deg). cg1 stays within 5.6 mV of vb_load. cg2 stays within 10 mV of vb_pload in 27 of the
-32 runs and reaches -10.2, 10.1 and 15.4 mV in the first OTA and 10.5 and 10.8 mV in the second.
-The second-stage current stays within 0.904 to 1.182 of nominal except in the first OTA's eighth
-sample in narrow mode, where cg1 sits 5.3 mV above vb_load and the current reaches 1.248.
+Every sample meets the gain, margin and common-mode margin rows (at least 62.7 dB, 64.5 deg and
+89.9 deg). The second-stage current stays within 0.928 to 1.185 of nominal, and cg1 within 3.1 mV
+of vb_load. cg2 stays within 10 mV of vb_pload in 27 of the 32 runs and reaches -11.1 and 11.9 mV
+in the first OTA and 10.5 mV in the second.
 
 Second-stage control offset over mismatch
 -----------------------------------------

@@ -12,7 +12,8 @@ the two corners' in-band noise against the noise per clock puts the quantization
 
 Three attempts were made, each measured at ff_hot.
 
-1. First-stage loads as 0.5/2 um units (kept). The loads' gm falls to about half the input
+1. First-stage loads as 0.5/2 um units (withdrawn later, doc/notes, first OTA low-gm loads
+   withdrawn). The loads' gm falls to about half the input
    pair's, the noise held on Ci1 falls from 1.53e-8 to 1.06e-8 V^2 and the model reads 79.34 dB
    (runs build/noise/r24 and build/run_lead/model_r24).
 2. Miller capacitors 1.4 times larger, with a third tail unit in wide mode so that the wide-mode
@@ -30,4 +31,6 @@ Three attempts were made, each measured at ff_hot.
    back into the ss_cold parameters the model reads 81.41 dB (build/swap), so the settling, not
    the noise, cost the difference. The variant was dropped.
 
-The stretch row therefore stays short at ff_hot and is printed with its best figures.
+None of the three is in the landed design. The first was withdrawn because, with the replica
+units moved into the OTAs, the first integrator's common mode rang at ss_cold and ss_hot. The
+stretch row therefore stays short and is printed with its figures from the sign-off run.

@@ -61,3 +61,9 @@ ns at ff_hot (build/run_r28, p24_settle_ss_cold and p24_settle_ff_hot), so the s
 0.18 ns inside the specification's 9 ns. A shorter resistor (l = 1.45 to 1.6 um) gave 0.3 to 0.7
 ns more there before the loads changed, at the cost of 1 to 2 degrees at ff_hot in narrow mode,
 and has not been run with the new loads.
+
+The long narrow loads were later withdrawn (doc/notes, first OTA low-gm loads withdrawn). With
+the 1.5/1 um loads, the replica units inside the OTAs and this compensation, the first integrator
+settles in 8.61 ns at ss_cold and 7.91 ns at ss_hot (build/var/ms_loads/settle in the lead's work
+tree). The schematic keeps the estimates that were simulated, which exceed the floorplan with
+the shorter load rows.

@@ -17,3 +17,6 @@ l = 22 um cg1 sits within 0.5 to 3.6 mV of vb1_load and cg2 within -9.7 to +10.2
 vb1_pload over the four corners and both modes (build/var/h/loop); with 30 and 40 um the wide
 mode's cg2 moves up to +14.0 and +19.9 mV (build/var/g and build/var/f). The committed 21 um
 takes the middle of that spread.
+
+The resistor left the design with the 0.5/2 um loads (doc/notes, first OTA low-gm loads
+withdrawn). With the 1.5/1 um loads the diode sits near the outputs' drain voltage without it.

@@ -208,3 +208,16 @@ in place of 131.6 dB at tt (131.4 dB at 10 ps) and 111.3 in place of 121.5 dB at
 the terminal stress read 1.0124 in place of 1.0131 at tt (1.0135 at 10 ps) and 1.0162 in place
 of 1.0169 at ss_cold. Both rows keep wide margins or stand out of reach, but the figures moved
 beyond the step's spread.
+
+Sign-off of b0d05ad
+-------------------
+
+``time .ci/run`` on a fresh clone of commit b0d05ad, with an empty HOME and CI=true, took 47.9
+minutes of wall time and 361.4 CPU-minutes (358.6 user, 2.8 system). The modulator's spec check
+took 39.2 minutes and its three faults 8.3 minutes. The settling bench's change above saves about
+300,000 time points, but the run is longer than that of 53e5866, because the OTAs now hold their
+replica and load-diode units (the first OTA's copy and pfet-load diode grew from 4 and 5 units to
+16 and 18), the first OTA's Miller capacitors are ten MIM units a side, and the noise deck runs a
+second, per-device noise analysis. No per-bench breakdown of this run was taken, and the lead's
+documentation edits and two pytest runs shared the machine during it. The 30 minutes are not
+reached.

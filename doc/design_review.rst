@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - low
      - A bias step during clear moves both integrators' output common modes, and only tt had been run.
      - Clear must outlast the recovery at every corner in both directions of the mode change.
-     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that.
+     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that. With the replica units inside the OTAs and the re-centred compensation, at ss_cold and ff_hot in both directions, clear outlasts the recovery by 289 to 590 ns (run build/run_lead/mode_switch_landed in the lead's work tree, commit e17590d), and start-up takes at most 2.09 us at every corner in the fresh-clone CI run of b0d05ad.
    * - R26
      - high
      - A sign-off took 94 minutes on 8 cores, the 24 whole-modulator runs each twice their time before the logic was in the loop.

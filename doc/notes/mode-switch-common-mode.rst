@@ -62,6 +62,16 @@ while running) show the same sequence. vb1_tail steps by 72 to 91 mV and vb1_plo
 84 mV, the first stage's refresh level moves by at most 1.8 mV, and the first stage's output
 common mode overshoots to 2.1 to 2.5 times its final step of 44 to 58 mV.
 
+Replicas inside the OTAs
+------------------------
+
+With the replica and load-diode units inside each OTA and the first OTA's compensation re-centred
+against its floorplan wire estimates, the change was run again at ss_cold and ff_hot in both
+directions (build/run_lead/mode_switch_landed in the lead's work tree, commit e17590d). The first
+integrator's output common mode stays within 0.14 to 1.85 V in clear and recovers 303 to 610 ns
+after the bias move, so clear outlasts it by 289 ns at least (ff_hot, wide to narrow mode). The
+second integrator's common mode recovers 817 ns or more before clear ends.
+
 Refresh rate
 ------------
 

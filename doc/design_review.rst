@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The first OTA's margins are thin for a layout's wiring (57.85 deg at ff_hot narrow, 58.7 at ss_cold wide).
      - Floorplan wire estimates in the schematic and the compensation re-centred for at least 58 deg.
-     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). The helper's runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). The sign-off run's figures are in the results table. The extracted check waits for the drawn OTAs.
+     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). Runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). The sign-off run's figures are in the results table. The extracted check waits for the drawn OTAs.
    * - R29
      - medium
      - The replica and load-diode units that the OTAs copy sit in quivra_bias, which an OTA layout cannot place beside the devices they copy.

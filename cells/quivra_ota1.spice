@@ -188,7 +188,8 @@ xs2nb2n r2nb ph2 cm2 vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as
 xs2nb2p r2nb ph2_b cm2 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb2 cm2 cg2 vssa sky130_fd_pr__res_high_po_0p69 l=1.4
 
-* wire load estimates from the floorplan, in the OTA floorplans document
+* wire load estimates from the floorplan, in the OTA floorplans document, taken with the longer load rows
+* of the withdrawn 0.5/2 um loads, so o1 carries up to 7 ff more than the present plan
 * the miller capacitors' bottom plates face zp and zn, where the nulling resistor puts their pole above 10 ghz
 cwire_o1p o1p vssa 38f
 cwire_o1n o1n vssa 38f

@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The fixed loads carried 48% of their share where the netlist said 60%, so cg1 sat 30 to 50 mV above vb1_load and the second stage ran at about 1.5 times the replica.
      - All first-stage loads are under feedback and built from the load diode's unit. The pfet-load diode sits on a resistor level shift, so the copy and the diode see the second stage's drain voltage, and the second-stage loads are counts of its unit.
-     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg2 is within -9.5 to 7.6 mV in the first OTA and -9.5 to 6.7 mV in the second over the corners and modes (runs build/run_r29/final_CORNER, before the compensation was re-centred). Over mismatch cg2 still leaves the 10 mV band (R21).
+     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg1 is within 0.7 mV and cg2 within -8.9 to 7.4 mV in the first OTA and -9.3 to 6.9 mV in the second over the corners and modes (the fresh-clone CI run of b0d05ad). Over mismatch cg2 still leaves the 10 mV band (R21).
    * - R21
      - medium
      - One 1.45/0.5 um replica varies 8 to 11% in current at ss_cold, so the 20% band passed or failed an 8-sample run by luck.
@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The first OTA's margins are thin for a layout's wiring (57.85 deg at ff_hot narrow, 58.7 at ss_cold wide).
      - Floorplan wire estimates in the schematic and the compensation re-centred for at least 58 deg.
-     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). Runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). The sign-off run's figures are in the results table. The extracted check waits for the drawn OTAs.
+     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). Runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). In the fresh-clone CI run of b0d05ad the first OTA keeps 73.9 deg at ss_cold in wide mode and 63.1 deg at ff_hot in narrow mode, and the second 58.7 deg at ff_hot in wide mode. The extracted check waits for the drawn OTAs.
    * - R29
      - medium
      - The replica and load-diode units that the OTAs copy sit in quivra_bias, which an OTA layout cannot place beside the devices they copy.

@@ -78,23 +78,21 @@ is the smallest drain-source voltage above the saturation voltage over every OTA
 phases, and the device column names it. cg1 and cg2 are the common-mode control voltages less
 vb_load and vb_pload, and idd is the OTA's own supply current, its bias levels included.
 
-First OTA, runs build/run_r29/tt_final and build/run_r29/final_CORNER
-(signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner CORNER --samples 0 --at mode=0,1 -j 2).
-These runs predate the floorplan's wire estimates and the first OTA's re-centred compensation
-(OTA floorplans), so their margins and crossovers are not the landed design's; the sign-off
-run's figures at every corner are in the results table:
+First OTA, from the fresh-clone CI run of commit b0d05ad (build/signoff/quivra/spec/ota1_loop
+and ota2_loop of that clone), the landed design with the floorplan's wire estimates and the
+re-centred compensation:
 
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    67.9    66.7   1     97.1      150        95         1.062    199       xinp   0.1    -4.2   0.8         0.873
-tt      1    66.3    68.8   1     93.8      287        174        1.021    181       xinn   -0.1   3.0    0.4         1.700
-ss_cold 0    69.7    81.2   1     97.0      178        143        1.023    253       xinp   -0.1   -9.5   0.9         0.834
-ss_cold 1    69.2    58.6   1     93.4      543        378        0.962    252       xinn   -0.4   -4.1   0.8         1.620
-ss_hot  0    68.2    71.1   1     96.4      123        86         1.041    227       xinn   -0.2   -1.8   0.7         0.861
-ss_hot  1    66.3    74.4   1     91.5      256        172        0.996    204       xinn   -0.6   6.9    0.3         1.672
-ff_hot  0    65.4    58.1   1     97.7      142        92         1.089    148       xinn   0.3    2.4    0.3         0.902
-ff_hot  1    62.9    60.4   1     94.1      244        153        1.062    126       xinn   0.2    7.6    0.9         1.761
+tt      0    67.9    71.8   1     97.7      123        79         1.061    201       xinp   0.1    -3.9   0.6         0.873
+tt      1    66.3    76.3   1     94.2      234        142        1.022    181       xinp   -0.1   3.0    0.4         1.700
+ss_cold 0    69.7    85.6   1     97.4      141        113        1.018    255       xinn   -0.1   -8.9   0.8         0.834
+ss_cold 1    69.2    73.9   1     93.7      441        292        0.963    253       xinp   -0.4   -4.0   0.6         1.620
+ss_hot  0    68.2    76.2   1     96.7      100        69         1.039    229       xinp   -0.2   -1.4   0.6         0.860
+ss_hot  1    66.3    83.1   1     91.8      202        137        0.996    205       xinn   -0.6   6.9    0.3         1.672
+ff_hot  0    65.4    63.1   1     98.3      118        78         1.089    148       xinp   0.3    2.5    0.3         0.902
+ff_hot  1    62.9    66.8   1     94.6      202        128        1.062    125       xinn   0.2    7.4    0.7         1.762
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 Second OTA, from the same runs:
@@ -102,14 +100,14 @@ Second OTA, from the same runs:
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    65.4    68.2   2     97.9      263        146        1.051    169       xinp   -0.2   2.8    0.4         0.507
-tt      1    65.7    68.3   2     98.7      248        147        1.050    178       xinn   -0.2   1.8    0.5         0.508
-ss_cold 0    67.0    75.3   1     98.2      378        195        1.058    185       xinp   -0.4   -9.5   0.7         0.491
-ss_cold 1    67.8    78.0   1     99.0      334        196        1.038    208       xinp   -0.4   -7.5   1.1         0.489
-ss_hot  0    65.9    73.7   2     96.8      225        122        0.992    206       xinn   -0.7   6.7    0.2         0.497
-ss_hot  1    66.0    73.6   1     97.7      209        122        1.009    209       xinp   -0.7   6.2    0.2         0.497
-ff_hot  0    63.2    63.9   2     97.7      236        141        1.104    140       xinn   -0.1   4.9    0.7         0.527
-ff_hot  1    63.3    61.9   1     98.7      225        141        1.089    139       xinp   -0.0   5.1    0.9         0.524
+tt      0    65.4    65.9   2     98.0      257        143        1.049    170       xinp   -0.2   2.9    0.4         0.507
+tt      1    65.8    66.0   2     98.7      243        144        1.048    179       xinn   -0.2   2.1    0.5         0.508
+ss_cold 0    67.0    71.0   1     98.3      363        191        1.056    186       xinn   -0.4   -9.3   0.8         0.491
+ss_cold 1    67.8    73.9   1     99.1      323        191        1.037    209       xinp   -0.4   -7.3   1.1         0.489
+ss_hot  0    66.0    71.4   1     96.8      220        119        0.991    206       xinp   -0.7   6.9    0.2         0.497
+ss_hot  1    66.0    70.4   1     97.7      204        119        1.008    209       xinn   -0.7   6.4    0.2         0.497
+ff_hot  0    63.3    60.9   1     97.8      230        138        1.096    140       xinp   -0.1   6.1    0.7         0.524
+ff_hot  1    63.3    58.7   1     98.8      219        138        1.081    140       xinn   0.0    6.1    0.9         0.522
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 The i2 ratio is the second stage's current against its nominal value (550 uA per side wide and

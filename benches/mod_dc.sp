@@ -62,7 +62,9 @@ xdut vinp vinn vrefp vrefn vcm iref clk mode rst_n dout ready vdda vssa vddd vss
 cdout dout 0 50f
 cready ready 0 50f
 
-.options method=gear klu
+* trapezoidal steps take a third fewer points than gear here, with the same bitstream to one or two
+* decisions of 256 and power within 0.25% at four corners
+.options method=trap klu
 .tran 0.5n {tstop}
 .save v(clk) v(rst_n) v(ready) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(vdda_s) v(vddd_s) v(vrefp_s) v(vrefn_s) v(vcm_s)

@@ -7,10 +7,11 @@
 * narrow mode halves that current, so every level below follows it
 xd1tail ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
-* load level, twelve units from twelve
+* load level, eleven units from eleven
 * its mismatch moves cg1 from vb1_load, which moves the second stage's current and with it cg2
-xp1load vb1_load ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
-xd1load vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=12 m=12
+* one unit fewer than twelve pays for the second ota's copy, whose gates sit on its first-stage outputs
+xp1load vb1_load ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=11 m=11
+xd1load vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=11 m=11
 
 * replica, four units of the second-stage nfet at 10 ua each in wide mode
 xp1rep vb1_rep ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
@@ -39,12 +40,14 @@ xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.
 xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
 xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
 
-* second stage, 55 replica units, and its pfet loads, 56 units of the load diode
-* the extra load unit and a common-mode share above half centre cg2 on vb1_pload over the corners and modes
+* second stage, 55 replica units, and its pfet loads, 56 units of the load diode, all on cg2
+* with every load unit under feedback a current error moves cg2 about half as far as with 30 of them,
+* and the extra unit centres cg2 on vb1_pload over the corners and modes. the loads stay two devices
+* because the loop benches read each by name
 xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=55 m=55
 xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=55 m=55
-xpfp outp vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
-xpfn outn vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+xpfp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+xpfn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
 xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
 xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
 

@@ -16,9 +16,12 @@ xd2rep vb2_rep vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 a
 
 * replica current copied into the pfet-load diode on a level shift, as in the first ota
 * eight copy units, because their mismatch against the second stage sets cg2's offset from vb2_pload
-xn2pl d2pl vb2_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=8 m=8
+* the copy's gates sit on o1p and o1n, four units a side, so the copy follows the second stage's own
+* gate level and the load level's mismatch no longer reaches cg2
+xn2plp d2pl o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=4 m=4
+xn2pln d2pl o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=4 m=4
 xd2pl d2pl vb2_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
-xr2pl d2pl vb2_pload vssa sky130_fd_pr__res_high_po_0p69 l=72.5 $ longer drop centres the second ota's cg2 on vb2_pload over the corners
+xr2pl d2pl vb2_pload vssa sky130_fd_pr__res_high_po_0p69 l=58 $ drop centres cg2 on vb2_pload over the corners with the copy on o1
 xs2pl vb2_pload vb2_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
 
 * tail line decoupling
@@ -42,8 +45,8 @@ xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=
 xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=13 m=13
 
 * miller compensation with nulling resistor
-xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=4.5 $ zero placed for 62 deg at ff_hot in ph1
-xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=4.5
+xrzp o1p zp vssa sky130_fd_pr__res_high_po_0p69 l=5 $ zero placed for ff_hot in ph1, since the copy's gates load o1
+xrzn o1n zn vssa sky130_fd_pr__res_high_po_0p69 l=5
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ about 0.19 pf, keeps 122 mhz of ph2 crossover at ss_hot
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 

@@ -37,7 +37,7 @@ side. The schematic's single devices of 240 and 40 um sit in other model bins th
 fingers (the kit's drain current does not scale with width), so the extracted OTA must be
 compared with a schematic whose pair is built from the same fingers. The same holds for the
 level-shift resistors, which are placed as series segments (4 of l = 11 um for the first OTA's
-44 um, 5 of l = 14.5 um for the second's 72.5 um), so the schematic must carry the segments
+44 um, 4 of l = 14.5 um for the second's 58 um), so the schematic must carry the segments
 before LVS.
 
 Device groups
@@ -46,18 +46,20 @@ Device groups
 The replica and load-diode units that each OTA's levels copy are placed with the devices that
 they copy: the tail diode, the load-level pfets and the replica pfets in the tail's rows, the
 load diodes and the level-shift sinks in the first-stage loads' rows, the replica and its copy
-in the second stage's rows (half on each side), and the pfet-load diode beside the tail.
+in the second stage's rows (half on each side), and the pfet-load diode beside the tail. The
+second OTA's copy takes its gates from o1p and o1n, four units a side, so each half sits in the
+stage row of its own side and its gate joins that side's o1 strap.
 
 =========== ================================================ ============== ============== ==============
 Group       Contents                                         Rows           First OTA      Second OTA
                                                                             (um)           (um)
 =========== ================================================ ============== ============== ==============
-tail        tail, tail diode (2), load level (12), replica   3 / 2          30.0 x 37.3    20.9 x 18.6
-            (8), all pfet 2/1 units: 82 and 28
+tail        tail, tail diode (2), load level (11), replica   3 / 2          30.0 x 37.3    20.9 x 18.6
+            (8), all pfet 2/1 units: 81 and 28
 pair        pfet_01v8_lvt 10/1 fingers, both sides           2              33.8 x 34.6    8.0 x 34.6
             interleaved in common centroid: 48 and 8
-loads       first-stage loads, load diodes (12), level-shift 3 / 1          51.9 x 17.6    28.7 x 8.8
-            sinks (4), common centroid: 76 and 20 nfet
+loads       first-stage loads, load diodes (11), level-shift 3 / 1          51.9 x 17.6    28.7 x 8.8
+            sinks (4), common centroid: 75 and 20 nfet
             1.5/1 units
 stage_p,    second stage and half of the replica (4) and     3 / 2          19.2 x 26.3    9.8 x 17.5
 stage_n     copy (16 and 8), nfet_01v8_lvt 1.45/0.5: 65 and 19 a
@@ -67,11 +69,11 @@ pload_n     13 a side
 pload_diode pfet-load diode, 18 and 10 pfet 5/1 units        1              26.1 x 12.3    15.8 x 12.3
 cc_p, cc_n  Miller capacitors, MIM units 7 x 7 um (10 a      5 / 1          19.4 x 48.4    12.2 x 12.2
             side) and 9.5 x 9.5 um (1 a side)
-rz_p, rz_n  nulling resistors, res_high_po_1p41 l = 1.8 um   1              2.8 x 6.4      2.1 x 9.1
-            and res_high_po_0p69 l = 4.5 um
+rz_p, rz_n  nulling resistors, res_high_po_1p41 l = 1.8 um   1              2.8 x 6.4      2.1 x 9.6
+            and res_high_po_0p69 l = 5 um
 cmfb1,      CMFB switches, 8 nfet and 8 pfet each            2              14.0 x 14.6    14.0 x 14.6
 cmfb2
-copy_res    level-shift resistor segments                    1              8.4 x 15.6     10.4 x 19.1
+copy_res    level-shift resistor segments                    1              8.4 x 15.6     8.4 x 19.1
 cs1, cr1,   CMFB sense and refresh capacitors, two each      1              17.4, 14.4,    12.4, 10.4,
 cs2, cr2                                                                    21.4, 16.4     15.4, 12.4
                                                                             wide           wide
@@ -89,7 +91,7 @@ groups mirrors about it:
 3. cmfb1, copy_res, loads, cmfb2
 4. cs1, cr1, gate_res, cs2, cr2
 
-The first OTA's cell is 134.7 x 123.0 um and the second's 76.0 x 95.1 um. The Miller
+The first OTA's cell is 134.7 x 123.0 um and the second's 74.1 x 95.1 um. The Miller
 capacitors' bottom plates (metal3) face the nulling resistors, so their capacitance to the
 substrate loads zp and zn, where it forms a pole above 10 GHz with the resistor, and not the
 outputs. The CMFB sense capacitors' bottom plates face cm1 and cm2 for the same reason.
@@ -119,12 +121,12 @@ The table is the first OTA's, for each side. The second OTA's figures are:
 Net  Metal2  Metal3  Ground   Partner
      (um)    (um)    (fF)     (fF)
 ==== ======= ======= ======== ========
-o1   110.5   99.2    16.7     1.2
-out  152.1   120.1   23.1     none
+o1   110.5   95.0    16.4     1.2
+out  152.1   119.1   23.0     none
 tail 90.6    9.4     8.5      none
 z    0       10.1    3.7      none
-cm1  16.4    28.5    5.4      none
-cm2  16.4    33.5    6.7      none
+cm1  16.4    27.5    5.3      none
+cm2  16.4    32.5    6.6      none
 ==== ======= ======= ======== ========
 
 Only o1p and o1n run side by side, in the pair's and the loads' common-centroid rows, and
@@ -226,3 +228,9 @@ The first integrator settles in 7.21 ns at tt, 8.82 ns at ss_cold, 7.90 ns at ss
 p24_settle_ss_hot and p24_settle_ff_hot), against the specification's 9 ns. The gain margin at
 ss_cold in wide mode and the step bench were run with the earlier loads only (see the note on
 OTA wire estimates).
+
+When the second OTA's copy moved onto o1p and o1n (see the note on the second OTA's copy on its
+first-stage outputs), its gates loaded o1 and its nulling resistor went from l = 4.5 um to 5 um.
+Its least margin is then 57.9 degrees at ff_hot in wide mode (build/run_mm/v2_corners in the work
+tree where the change was made), 0.8 degrees below the figure above, and 2.9 degrees above the
+specification's 55.

@@ -218,6 +218,71 @@ took 39.2 minutes and its three faults 8.3 minutes. The settling bench's change 
 300,000 time points, but the run is longer than that of 53e5866, because the OTAs now hold their
 replica and load-diode units (the first OTA's copy and pfet-load diode grew from 4 and 5 units to
 16 and 18), the first OTA's Miller capacitors are ten MIM units a side, and the noise deck runs a
-second, per-device noise analysis. No per-bench breakdown of this run was taken, and the lead's
-documentation edits and two pytest runs shared the machine during it. The 30 minutes are not
-reached.
+second, per-device noise analysis. The lead's documentation edits and two pytest runs shared the
+machine during it. The 30 minutes are not reached.
+
+The run's own folder (build/signoff/quivra in that clone) was read afterwards for each ngspice
+log's time points and analysis time. The analysis times add up to 534 minutes against 361
+CPU-minutes, so they carry the machine's load, most of all in the agree bench, whose eight runs
+start together with four ngspice processes each.
+
+=================================== ====== ============ ===================
+bench, in the run of b0d05ad        runs   time points  analysis time, min
+=================================== ====== ============ ===================
+mod_dc                              16     1,270,303    120.5
+agree, whole modulator              8      640,275      93.1
+agree, block simulations            48     1,718,854    140.4
+model, block simulations            40     1,278,749    72.8
+resonator fault (model x 4)         40     1,278,844    38.7
+power fault (mod_dc at tt, wide)    1      80,697       7.2
+sampler                             12     953,183      25.5
+int1_settle                         4      345,635      22.9
+ota1_loop and ota2_loop             16     470,694      12.6
+=================================== ====== ============ ===================
+
+Whole-modulator and block runs of this session
+----------------------------------------------
+
+Three changes followed, each measured with ``signoff sim`` on one thread under ``/usr/bin/time``
+with four to eight other runs on the machine (build/run_time2 in the lead's work tree). CPU is
+user time of the whole command.
+
+- Parallel units as one device. The bias, replica and copy units that sit in parallel in both
+  OTAs and the bias block (up to 18 in a group) are now one kit device each with mult equal to m,
+  which carries the mismatch of their whole area, so 138 MOSFET instances became 22. mod_dc at tt
+  in wide mode took 436.5 s before and 325.9 s after (base_mod, merge_mod) with the same bitstream,
+  79,317 and 79,319 time points and power 4.8435 and 4.8436 mW. Both loop benches together at tt
+  in wide mode took 78.7 s and 57.2 s (base_loop, merge_loop) and printed the same figures to every
+  digit. The mismatch samples are new draws, because the devices are fewer.
+- The agree bench sets its model beside a noiseless transistor transient at a dc input, so it no
+  longer runs the noise deck or the sampler. Its model takes noise_sigma_v, sampler_k2 and
+  sampler_k3 as zero; at a dc input k2 and k3 add only the constant k2 u^2 + k3 u^3 to the sampled
+  input (-1.05e-6 per volt and -2.46e-6 per square volt at tt in the model bench run model_tt). agree at tt in
+  wide mode took 500 CPU-s and 338 s of wall time (agree_tt1), of which the comparator, both OTA
+  loops and the integrator programme took 45, 30, 22 and 56 s of analysis time, and read a model
+  error of 0.0121% FS against 0.0242% FS in the run of b0d05ad.
+- mod_dc uses trapezoidal integration in place of gear. The table gives the four runs against the
+  fresh-clone run of b0d05ad, whose circuit is the same at nominal (trap_mod, trap_ss_cold_0,
+  trap_ss_hot_0, trap_ff_hot_1).
+
+===================== ============= ============= =============== =============== ============= =============
+run                   points, gear  points, trap  bitstream mean  triangular mean power mW      CPU s, trap
+===================== ============= ============= =============== =============== ============= =============
+tt, wide              79,317        53,197        0.25 / 0.2578   0.2490 / 0.2486 4.8435/4.8479 254
+ss_cold, narrow       85,745        61,759        0.2422 / 0.2422 0.2498 / 0.2498 2.7336/2.7295 298
+ss_hot, narrow        82,305        59,007        0.2422 / 0.25   0.2500 / 0.2500 2.8136/2.8143 278
+ff_hot, wide          73,176        53,089        0.2422 / 0.2422 0.2487 / 0.2487 5.3164/5.3284 236
+===================== ============= ============= =============== =============== ============= =============
+
+Each pair is gear then trap. The bitstreams differ by at most two decisions of 256, as the
+tolerance runs above did, and power by at most 0.23%. Start-up is the same in every run.
+
+A maximum step of 1 ns in place of 0.5 ns was tried on the gear deck at tt in wide mode
+(step1n_mod) and not taken: it saved 5,100 points, all of them long steps between edges, and no
+CPU time (326 s), and moved the bitstream by two decisions.
+
+The model bench at tt took 603 CPU-s and 231 s of wall time (model_tt). Its analysis times were
+114 s for the sampler, 82 and 60 s for the integrator programme (narrow, wide), 52 and 38 s for the
+noise deck, 51 and 28 s for the first OTA's loop, 35 and 25 s for the second's and 44 s for the
+comparator, and each of its ten ngspice runs spent about 8 s more in reading the netlist and the
+kit's models.

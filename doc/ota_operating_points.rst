@@ -5,8 +5,8 @@ Both OTAs are two-stage Miller amplifiers with a pfet_01v8_lvt input pair, an nf
 common-source second stage and a switched-capacitor common-mode feedback on each stage. Every
 current in the OTAs and in quivra_bias is a count of one of four unit devices, each at the length
 of the diode that sets it, so no ratio depends on how the kit's model bins scale with width.
-Devices that set a ratio in the bias levels (the replicas, their copies and the mirrors into them)
-are repeated instances, so each draws its own mismatch. The large stages use m on the kit device.
+Identical units in parallel are one kit device with mult equal to m, which gives it the mismatch
+of their whole area, and each such group is drawn as its units.
 Each OTA makes its own tail, load, replica and pfet-load levels from one current that quivra_bias
 sinks from the OTA's tail diode (10 uA in wide mode), so its units sit in the OTA's own cell.
 
@@ -34,15 +34,16 @@ tail (PU)                                           60            14
 input pair, each side (pfet_01v8_lvt, l = 1 um)     240 um        40 um
 first-stage loads per side, all common-mode         30 NU         7 NU
 second stage per side                               55 RU         13 RU
-second-stage loads per side, fixed and common-mode  26 + 30 PL    0 + 13 PL
+second-stage loads per side, all common-mode       56 PL         13 PL
 tail diode                                          2 PU          2 PU
-load diode and its mirror                           12 NU, 12 PU  4 NU, 4 PU
+load diode and its mirror                           11 NU, 11 PU  4 NU, 4 PU
 replica and its mirror                              4 RU, 8 PU    4 RU, 8 PU
 copy, pfet-load diode, level-shift sink             16 RU, 18 PL, 8 RU, 10 PL,
                                                     4 NU          4 NU
-level-shift resistor (res_high_po_0p69)             l = 44 um     l = 72.5 um
+copy gates                                          vb1_rep       o1p, o1n (4 each)
+level-shift resistor (res_high_po_0p69)             l = 44 um     l = 58 um
 Miller capacitor per side (cap_mim_m3_1)            10 x 7 x 7 um 9.5 x 9.5 um
-nulling resistor per side                           1p41, 1.8 um  0p69, 4.5 um
+nulling resistor per side                           1p41, 1.8 um  0p69, 5 um
 =================================================== ============= =============
 
 Levels
@@ -55,9 +56,10 @@ with it the second stage's current, by the error over the share under feedback. 
 a level shift: its gate is a resistor drop below its drain, and the resistor's current comes from
 four first-stage load units. The copy's drain and the diode's drain-source voltage then sit near
 the second stage's own at vcm, where a plain diode left the loads 2 to 9% short over the
-corners. The first OTA has one load unit more than its second stage, and more than half of its
-loads under feedback, to centre cg2 on vb1_pload. The second OTA has every load under feedback
-and a longer level shift for the same purpose.
+corners. Every pfet load of both OTAs is under the second stage's feedback. The first OTA has one
+load unit more than its second stage to centre cg2 on vb1_pload, and the second OTA a longer
+level shift. The second OTA's copy takes its gates from its own first-stage outputs, four units
+on each, so it follows the second stage's gate level, load-level mismatch included.
 
 vcmi is the replica level plus a resistor drop (res_high_po_0p69, l = 70 um, 10 uA), less the
 source-gate voltage of a pfet_01v8_lvt diode (32/1 um, 20 uA, body on its source) that runs at
@@ -265,54 +267,53 @@ xpcn   pfet_01v8     140.2 1.156 0.985 0.252   733       7.0
 Mismatch
 --------
 
-The replicas, their copies and the bias mirrors are repeated instances, and every device with
-m carries mult of the same value, so the kit gives each its own draw with the mismatch of its
-area. ``make ota-mismatch`` runs both loop benches over eight fixed-seed samples at tt in both
-modes. The run below, made before the first OTA's compensation was re-centred, is build/run_r29/mismatch_final (make ota-mismatch JOBS=3, that is signoff
-sim signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at mode=0,1 -j 3). Each
-sample draws in the order of the devices in the netlist, so a netlist change draws new samples.
+Every device with m carries mult of the same value, so the kit gives each its own draw with the
+mismatch of its area. ``make ota-mismatch`` runs both loop benches over eight fixed-seed samples
+at tt in both modes. The run below is build/run_mm/v2_mm in the work tree where the last change
+was made (signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at
+mode=0,1 -j 3, on the cells of the present design), printed by tools/ota_tables.py. Each sample
+draws in the order of the devices in the netlist, so a netlist change draws new samples.
 
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 ota  mode sample gain dB pm deg cm pm deg i2 ratio margin mV cg1 mV cg2 mV
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
-ota1 0    1      67.7    67.5   98.4      0.962    192       -0.4   -5.8
-ota1 0    2      68.5    64.5   98.6      0.946    220       -2.0   2.6
-ota1 0    3      66.2    65.6   92.4      0.976    152       -0.9   3.6
-ota1 0    4      68.2    66.2   94.4      1.119    211       0.7    5.4
-ota1 0    5      68.9    68.4   100.6     1.164    245       1.7    -11.1
-ota1 0    6      68.2    66.5   96.6      1.031    210       -0.9   -3.4
-ota1 0    7      67.6    67.1   96.5      1.072    190       0.5    6.9
-ota1 0    8      69.2    69.3   95.9      1.182    267       1.7    -3.3
-ota1 1    1      66.2    69.2   96.4      0.949    174       -0.6   -1.0
-ota1 1    2      67.2    68.0   95.0      0.932    202       -2.2   6.1
-ota1 1    3      64.2    68.8   89.9      0.963    134       -1.0   7.3
-ota1 1    4      66.7    68.1   91.0      1.030    195       0.5    10.6
-ota1 1    5      67.5    67.8   96.2      1.099    227       1.5    -5.0
-ota1 1    6      66.7    69.1   93.1      1.015    191       -1.1   3.9
-ota1 1    7      65.9    69.0   93.1      1.042    172       0.3    11.9
-ota1 1    8      68.0    68.7   91.7      1.108    249       1.4    4.8
-ota2 0    1      65.0    67.4   100.6     0.928    158       0.8    4.6
-ota2 0    2      66.2    69.0   95.1      1.041    188       -0.3   -4.4
-ota2 0    3      62.7    68.2   97.8      1.021    117       0.4    -9.6
-ota2 0    4      65.6    68.6   96.8      1.113    179       -2.8   -2.1
-ota2 0    5      67.2    67.6   97.6      0.975    223       -0.3   10.4
-ota2 0    6      65.8    68.5   98.1      1.068    179       -3.1   10.5
-ota2 0    7      64.3    69.6   99.2      1.185    151       0.5    -2.8
-ota2 0    8      67.7    67.7   97.5      0.969    245       -1.9   8.3
-ota2 1    1      65.5    67.5   101.3     0.936    170       0.7    3.7
-ota2 1    2      66.4    69.1   96.0      1.039    196       -0.3   -4.2
-ota2 1    3      63.4    68.3   98.6      1.018    127       0.4    -9.3
-ota2 1    4      65.9    68.7   97.7      1.112    187       -2.9   -2.1
-ota2 1    5      67.4    67.7   98.4      0.982    233       -0.3   9.5
-ota2 1    6      66.1    68.6   98.9      1.069    186       -3.1   9.6
-ota2 1    7      64.6    69.7   99.9      1.184    159       0.4    -2.8
-ota2 1    8      67.9    67.8   98.3      0.977    256       -1.9   7.4
+ota1 0    1      64.8    70.4   96.3      0.945    127       -0.8   0.9
+ota1 0    2      67.1    71.8   93.8      0.974    173       2.8    -7.9
+ota1 0    3      68.3    71.3   100.0     1.020    210       -0.6   2.2
+ota1 0    4      69.3    71.2   97.2      1.008    262       -0.5   -5.0
+ota1 0    5      68.2    72.2   95.5      1.050    211       1.6    -3.7
+ota1 0    6      68.9    69.3   95.2      0.898    240       -0.2   1.7
+ota1 0    7      68.9    71.5   97.7      1.025    240       -0.4   -3.7
+ota1 0    8      67.4    71.5   99.7      1.040    183       -2.0   -1.4
+ota1 1    1      62.8    75.6   94.2      0.895    110       -0.9   2.7
+ota1 1    2      65.3    76.7   91.5      0.961    154       2.6    -5.5
+ota1 1    3      66.8    75.9   96.8      0.968    193       -0.9   4.3
+ota1 1    4      68.0    76.0   93.3      1.027    242       -0.7   -1.7
+ota1 1    5      66.6    76.4   92.3      1.041    191       1.4    -0.6
+ota1 1    6      67.8    74.9   92.2      0.890    223       -0.4   3.9
+ota1 1    7      67.6    76.1   94.3      0.989    222       -0.6   -0.9
+ota1 1    8      65.6    76.2   96.7      1.024    164       -2.1   2.1
+ota2 0    1      61.3    65.2   97.5      0.930    95        1.2    1.2
+ota2 0    2      63.8    66.5   97.7      1.089    137       0.8    -5.7
+ota2 0    3      66.3    64.3   100.1     0.895    185       -1.1   -0.8
+ota2 0    4      67.3    65.7   96.4      1.075    234       -3.1   2.5
+ota2 0    5      66.1    63.4   101.8     0.883    183       -5.0   5.9
+ota2 0    6      66.8    64.2   99.1      0.922    203       -2.2   -3.5
+ota2 0    7      66.2    65.9   96.8      1.187    203       -0.0   -3.3
+ota2 0    8      64.8    64.6   94.8      0.926    148       -0.0   1.9
+ota2 1    1      62.0    65.3   98.3      0.938    103       1.1    1.0
+ota2 1    2      64.3    66.1   98.4      1.088    146       0.7    -5.8
+ota2 1    3      66.6    64.2   100.8     0.901    193       -1.1   -0.8
+ota2 1    4      67.5    64.1   97.2      1.075    241       -3.1   2.3
+ota2 1    5      66.6    62.9   102.5     0.890    195       -5.1   5.7
+ota2 1    6      67.1    63.8   99.9      0.929    215       -2.2   -3.6
+ota2 1    7      66.5    64.8   97.5      1.187    211       -0.0   -3.4
+ota2 1    8      65.3    64.7   95.7      0.934    159       -0.1   1.8
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 
-Every sample meets the gain, margin and common-mode margin rows (at least 62.7 dB, 64.5 deg and
-89.9 deg). The second-stage current stays within 0.928 to 1.185 of nominal, and cg1 within 3.1 mV
-of vb_load. cg2 stays within 10 mV of vb_pload in 27 of the 32 runs and reaches -11.1 and 11.9 mV
-in the first OTA and 10.5 mV in the second.
+Every sample meets the gain, margin and common-mode margin rows (at least 61.3 dB, 62.9 deg and
+91.5 deg). cg2 stays within 8.0 mV of vb_pload in all 32 runs, -7.9 to 4.3 mV in the first OTA
+and -5.8 to 5.9 mV in the second.
 
 Second-stage control offset over mismatch
 -----------------------------------------
@@ -324,8 +325,8 @@ unit's current to a copy unit's. The second is the load level: its mismatch move
 vb_load, the first-stage feedback then holds the first stage's output that much off the replica
 level, and the second stage's current moves with it. The replica diode drops out, because the
 second stage and the copy share its level, and the tail diode cancels between the load level and
-the tail. The first OTA is the more sensitive, because 30 of its 56 pfet-load units are under
-feedback, and a 1% current error moves its cg2 by about 2.5 mV against 1.5 mV in the second OTA.
+the tail. With 30 of its 56 pfet-load units under feedback, a 1% current error moved the first
+OTA's cg2 by about 2.5 mV against 1.5 mV in the second OTA.
 
 The copy therefore has 16 units in the first OTA and 8 in the second, and the first OTA's load
 level 12, where both had 4. The counts were limited by the narrow-mode power. The same bench
@@ -333,3 +334,13 @@ before these counts, with the units just moved into the OTAs, left cg2 outside 1
 runs, up to 17.4 mV (build/run_r29/mismatch_move), and with the copies alone raised (20 and 8
 units) in 6 (build/run_r29/mismatch_units). The note Replica and load-diode units inside the OTAs
 gives the figures of each step.
+
+Two changes at no added current then halved the spread (see the note on cg2's spread over
+mismatch). Every pfet load of the first OTA moved under feedback, which halves the cg2 movement
+for a given current error. The second OTA's copy moved onto o1p and o1n, which takes the load
+level out of its cg2. The first OTA's load level went to 11 units to pay for the 2.5 uA that the
+copy on o1 adds, and the second OTA's level shift and nulling resistor were re-centred. Over the
+same seeds the standard deviation of cg2 fell from 6.38 to 3.61 mV in the first OTA and from 5.20
+to 3.66 mV in the second, and over a second set of draws (seed 2) from 7.86 to 4.35 mV and from
+3.97 to 1.84 mV (build/run_mm, base_mm against v2_mm and base_seed2 against v2_seed2, in the work
+tree where the change was made).

@@ -80,21 +80,20 @@ is the smallest drain-source voltage above the saturation voltage over every OTA
 phases, and the device column names it. cg1 and cg2 are the common-mode control voltages less
 vb_load and vb_pload, and idd is the OTA's own supply current, its bias levels included.
 
-First OTA, from the fresh-clone CI run of commit b0d05ad (build/signoff/quivra/spec/ota1_loop
-and ota2_loop of that clone), the landed design with the floorplan's wire estimates and the
-re-centred compensation:
+First OTA, from the fresh-clone CI run of commit 9fcdee3 (build/signoff/quivra/spec/ota1_loop
+and ota2_loop of that clone), printed by tools/ota_tables.py:
 
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    67.9    71.8   1     97.7      123        79         1.061    201       xinp   0.1    -3.9   0.6         0.873
-tt      1    66.3    76.3   1     94.2      234        142        1.022    181       xinp   -0.1   3.0    0.4         1.700
-ss_cold 0    69.7    85.6   1     97.4      141        113        1.018    255       xinn   -0.1   -8.9   0.8         0.834
-ss_cold 1    69.2    73.9   1     93.7      441        292        0.963    253       xinp   -0.4   -4.0   0.6         1.620
-ss_hot  0    68.2    76.2   1     96.7      100        69         1.039    229       xinp   -0.2   -1.4   0.6         0.860
-ss_hot  1    66.3    83.1   1     91.8      202        137        0.996    205       xinn   -0.6   6.9    0.3         1.672
-ff_hot  0    65.4    63.1   1     98.3      118        78         1.089    148       xinp   0.3    2.5    0.3         0.902
-ff_hot  1    62.9    66.8   1     94.6      202        128        1.062    125       xinn   0.2    7.4    0.7         1.762
+tt      0    67.9    71.9   1     97.6      123        79         1.062    200       xinn   0.1    -2.2   0.4         0.870
+tt      1    66.3    76.3   1     94.5      234        142        1.021    182       xinn   -0.1   1.5    0.4         1.695
+ss_cold 0    69.9    85.7   1     97.1      141        113        1.020    269       xinn   -0.1   -5.0   0.5         0.832
+ss_cold 1    69.4    73.7   1     93.6      443        292        0.963    267       xinp   -0.4   -2.1   0.4         1.615
+ss_hot  0    68.2    76.2   1     96.7      100        69         1.039    229       xinp   -0.2   -0.8   0.5         0.858
+ss_hot  1    66.4    83.0   1     92.4      202        137        0.995    206       xinp   -0.6   3.7    0.3         1.667
+ff_hot  0    64.6    63.1   1     98.4      118        77         1.088    134       xinp   0.3    1.3    0.4         0.899
+ff_hot  1    62.4    66.8   1     95.2      201        127        1.061    117       xinp   0.2    4.1    0.4         1.755
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 Second OTA, from the same runs:
@@ -102,14 +101,14 @@ Second OTA, from the same runs:
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    65.4    65.9   2     98.0      257        143        1.049    170       xinp   -0.2   2.9    0.4         0.507
-tt      1    65.8    66.0   2     98.7      243        144        1.048    179       xinn   -0.2   2.1    0.5         0.508
-ss_cold 0    67.0    71.0   1     98.3      363        191        1.056    186       xinn   -0.4   -9.3   0.8         0.491
-ss_cold 1    67.8    73.9   1     99.1      323        191        1.037    209       xinp   -0.4   -7.3   1.1         0.489
-ss_hot  0    66.0    71.4   1     96.8      220        119        0.991    206       xinp   -0.7   6.9    0.2         0.497
-ss_hot  1    66.0    70.4   1     97.7      204        119        1.008    209       xinn   -0.7   6.4    0.2         0.497
-ff_hot  0    63.3    60.9   1     97.8      230        138        1.096    140       xinp   -0.1   6.1    0.7         0.524
-ff_hot  1    63.3    58.7   1     98.8      219        138        1.081    140       xinn   0.0    6.1    0.9         0.522
+tt      0    65.4    65.5   2     98.0      267        144        1.050    170       xinn   -0.2   1.5    0.4         0.508
+tt      1    65.8    64.7   1     98.7      249        144        1.049    179       xinn   -0.2   1.4    0.5         0.509
+ss_cold 0    67.0    63.7   1     98.4      396        195        1.057    186       xinp   -0.3   -2.7   0.8         0.494
+ss_cold 1    67.8    69.1   1     99.1      349        196        1.038    209       xinp   -0.4   -2.6   1.1         0.491
+ss_hot  0    66.0    69.4   1     96.8      232        120        0.991    206       xinp   -0.7   2.9    0.2         0.496
+ss_hot  1    66.0    69.1   1     97.7      212        120        1.008    209       xinn   -0.7   2.8    0.2         0.496
+ff_hot  0    63.3    60.1   1     97.7      233        138        1.100    140       xinn   -0.1   3.8    0.7         0.527
+ff_hot  1    63.3    57.9   1     98.7      221        137        1.087    140       xinp   0.0    4.0    0.9         0.525
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 The i2 ratio is the second stage's current against its nominal value (550 uA per side wide and

@@ -82,6 +82,7 @@ Python 3 with NumPy and pytest runs the measurement code and its tests, and gdst
 | `make mode-switch` | the whole modulator with a mode change in the middle of the run (tools/mode_switch.toml), at MODE_SWITCH_CORNER (tt) from narrow to wide, or wide to narrow with MODE_SWITCH_DIRECTION=wide-to-narrow |
 | `make ota-step` | both OTAs' closed-loop steps beside their loop benches at ss_cold and ff_hot in both modes (tools/ota_step.toml, doc/ota_step_crosscheck.rst) |
 | `make noise-summary` | the first OTA's noise held on Ci1 with its per-device summary, at every corner in both modes (tools/noise.toml, First OTA noise) |
+| `python3 tools/ota_tables.py loop RUN ota1` | the OTA loop table (or `mismatch RUN` for the mismatch table) of OTA operating points, from a run folder's loop-bench logs |
 | `python3 tools/floorplan.py` | the OTA floorplans' group sizes, routes and wire capacitances from the kit's Magic technology file (OTA floorplans) |
 | `make plots` | the datasheet's plots from a sign-off run's folders, by tools/plots.py |
 | `make ron` | the switch Ron sweep at tt, ss_cold and ss_hot, written to tools/tables/ron_*.csv |

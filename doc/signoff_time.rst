@@ -254,13 +254,14 @@ user time of the whole command.
   79,317 and 79,319 time points and power 4.8435 and 4.8436 mW. Both loop benches together at tt
   in wide mode took 78.7 s and 57.2 s (base_loop, merge_loop) and printed the same figures to every
   digit. The mismatch samples are new draws, because the devices are fewer.
-- The agree bench sets its model beside a noiseless transistor transient at a dc input, so it no
-  longer runs the noise deck or the sampler. Its model takes noise_sigma_v, sampler_k2 and
-  sampler_k3 as zero; at a dc input k2 and k3 add only the constant k2 u^2 + k3 u^3 to the sampled
-  input (-1.05e-6 per volt and -2.46e-6 per square volt at tt in the model bench run model_tt). agree at tt in
-  wide mode took 500 CPU-s and 338 s of wall time (agree_tt1), of which the comparator, both OTA
-  loops and the integrator programme took 45, 30, 22 and 56 s of analysis time, and read a model
-  error of 0.0121% FS against 0.0242% FS in the run of b0d05ad.
+- The agree bench runs its model at a dc input, so it no longer simulates the sampler. Its model
+  takes sampler_k2 and sampler_k3 as zero, since at a dc input they add only the constant
+  k2 u^2 + k3 u^3 to the sampled input (-1.05e-6 per volt and -2.46e-6 per square volt at tt in
+  the model bench run model_tt). For a while the bench also left out the noise deck and ran its
+  model without thermal noise; agree at tt in wide mode then took 500 CPU-s and 338 s of wall time
+  (agree_tt1), of which the comparator, both OTA loops and the integrator programme took 45, 30,
+  22 and 56 s of analysis time. That model agreed within 0.62% FS in place of 0.085% FS, so the
+  noise deck came back (doc/notes, agreement with a noiseless model).
 - mod_dc uses trapezoidal integration in place of gear. The table gives the four runs against the
   fresh-clone run of b0d05ad, whose circuit is the same at nominal (trap_mod, trap_ss_cold_0,
   trap_ss_hot_0, trap_ff_hot_1).

@@ -51,7 +51,7 @@ def main():
             whole = pool.submit(transistor_mean, os.path.join(folder, "transistors"), mode, environment)
             try:
                 _, paths = model_params.block_parameters((mode,), os.path.join(folder, "blocks"), environment,
-                                                         transient=True)
+                                                         dc_input=True)
             finally:
                 value, transistors = whole.result()
         params = model_run.read_params(paths[mode])
@@ -63,7 +63,7 @@ def main():
     print(f"transistor_triangular_mean = {transistors:.6g}")
     print(f"model_triangular_mean = {model:.6g}")
     print(f"mean_error_pct = {error_pct(model, transistors):.6g}")
-    print(f"agree: {model_params.TRANSIENT_NOTE}")
+    print(f"agree: {model_params.DC_INPUT_NOTE}")
     return 0
 
 

@@ -242,7 +242,7 @@ def corner(environment):
         raise ExtractionError(f"corner variable missing or garbled: {error}") from error
 
 
-def common_runs(folder, transient=False):
+def common_runs(folder, dc_input=False):
     """The comparator and sampler simulations, which both modes share."""
     runs = {
         "comparator": dict(deck=os.path.join(BENCHES, "comparator.sp"), folder=os.path.join(folder, "comparator"),
@@ -250,12 +250,12 @@ def common_runs(folder, transient=False):
         "sampler": dict(deck=os.path.join(BENCHES, "sampler.sp"), folder=os.path.join(folder, "sampler"),
                         outputs=("sampler.txt",)),
     }
-    if transient:
+    if dc_input:
         del runs["sampler"]
     return runs
 
 
-def mode_runs(mode, folder, transient=False):
+def mode_runs(mode, folder):
     """The OTA loops, the integrator programme and the noise deck of one mode."""
     runs = {name: dict(deck=os.path.join(BENCHES, f"{name}_loop.sp"), folder=os.path.join(folder, f"{name}_loop"), mode=mode)
             for name in ("ota1", "ota2")}
@@ -263,8 +263,6 @@ def mode_runs(mode, folder, transient=False):
                              outputs=("int_coeff.txt",), mode=mode)
     runs["ota1_noise"] = dict(deck=os.path.join(BENCHES, "model", "ota1_noise.sp"),
                               folder=os.path.join(folder, "ota1_noise"), outputs=("ota1_noise.txt",), mode=mode)
-    if transient:
-        del runs["ota1_noise"]
     return runs
 
 
@@ -279,22 +277,22 @@ def simulate(runs, environment):
     return {name: future.result() for name, future in futures.items()}
 
 
-def common_figures(folder, environment, logs=None, transient=False):
+def common_figures(folder, environment, logs=None, dc_input=False):
     """Comparator hysteresis and sampler k2 and k3, which both modes share."""
     vdd = corner(environment)["vdd"]
-    runs = common_runs(folder, transient)
+    runs = common_runs(folder, dc_input)
     if logs is None:
         simulate(runs, environment)
     figures = comparator_post.figures(os.path.join(runs["comparator"]["folder"], "comparator.txt"), vdd)
-    k2, k3 = (0.0, 0.0) if transient else sampler_coefficients(os.path.join(runs["sampler"]["folder"], "sampler.txt"), vdd)
+    k2, k3 = (0.0, 0.0) if dc_input else sampler_coefficients(os.path.join(runs["sampler"]["folder"], "sampler.txt"), vdd)
     return {"hysteresis_v": figures["hysteresis_mv"] * 1e-3, "trip_resolution_v": figures["trip_resolution_mv"] * 1e-3,
             "sampler_k2": k2, "sampler_k3": k3}
 
 
-def mode_figures(mode, folder, environment, logs=None, transient=False):
+def mode_figures(mode, folder, environment, logs=None):
     """OTA gains, integrator coefficients and noise in one mode."""
     site = corner(environment)
-    runs = mode_runs(mode, folder, transient)
+    runs = mode_runs(mode, folder)
     if logs is None:
         logs = simulate(runs, environment)
     gains = {name: printed(logs[name], "gain_db") for name in ("ota1", "ota2")}
@@ -309,13 +307,10 @@ def mode_figures(mode, folder, environment, logs=None, transient=False):
     p2 = 1 - fit["a2"] / 10 ** (gains["ota2"] / 20)
     fit = coefficients(record, site["vdd"], site["vref_v"], p1, p2)
 
-    fit.update({"ota1_gain_db": gains["ota1"], "ota2_gain_db": gains["ota2"]})
-    if transient:
-        fit["noise_sigma_v"] = 0.0
-        return fit
     cs1_f = printed(logs["ota1_noise"], "cs1_f")
     ota_v2 = printed(logs["ota1_noise"], "noise_ci_v2")
     fit.update({
+        "ota1_gain_db": gains["ota1"], "ota2_gain_db": gains["ota2"],
         "cs1_f": cs1_f, "ci_noise_v2": ota_v2,
         "noise_sigma_v": noise_sigma(cs1_f, site["temp_c"], ota_v2, fit["a1"]),
     })
@@ -393,47 +388,40 @@ def check_params(path):
     return values
 
 
-TRANSIENT_NOTE = ("noise_sigma_v, sampler_k2 and sampler_k3 are zero and their simulations are not run,"
-                  " for a comparison with a noiseless transient at a dc input, where k2 and k3 shift the"
-                  " sampled input by the constant k2 u^2 + k3 u^3")
+DC_INPUT_NOTE = ("sampler_k2 and sampler_k3 are zero and the sampler is not simulated, for a run at a dc"
+                 " input, where k2 and k3 only shift the sampled input by the constant k2 u^2 + k3 u^3")
 
 
-def block_parameters(modes, folder, environment, transient=False):
+def block_parameters(modes, folder, environment, dc_input=False):
     """Run the block simulations of the given modes in one pool and write a parameter file for each.
 
     The shared runs go into folder/common, each mode's into folder/narrow or folder/wide, and the
-    files into folder. Returns the common figures and each mode's file path. With transient set,
-    the parameters are those of a model to set beside a noiseless transistor transient at a dc
-    input, so the noise deck and the sampler are left out.
+    files into folder. Returns the common figures and each mode's file path. With dc_input set,
+    the sampler is left out and its k2 and k3 are zero, for a model run at a dc input.
     """
     site = corner(environment)
     labels = {mode: "wide" if mode else "narrow" for mode in modes}
-    runs = {f"common/{name}": run for name, run in common_runs(os.path.join(folder, "common"), transient).items()}
+    runs = {f"common/{name}": run for name, run in common_runs(os.path.join(folder, "common"), dc_input).items()}
     for mode, label in labels.items():
-        runs.update({f"{label}/{name}": run
-                     for name, run in mode_runs(mode, os.path.join(folder, label), transient).items()})
+        runs.update({f"{label}/{name}": run for name, run in mode_runs(mode, os.path.join(folder, label)).items()})
     logs = simulate(runs, environment)
 
-    common = common_figures(os.path.join(folder, "common"), environment, logs, transient)
+    common = common_figures(os.path.join(folder, "common"), environment, logs, dc_input)
     paths = {}
     for mode, label in labels.items():
         mode_logs = {name.split("/", 1)[1]: text for name, text in logs.items() if name.startswith(f"{label}/")}
-        figures = mode_figures(mode, os.path.join(folder, label), environment, mode_logs, transient)
+        figures = mode_figures(mode, os.path.join(folder, label), environment, mode_logs)
         values = parameter_values(mode, site, figures, common)
-        if transient:
-            noise = TRANSIENT_NOTE
-        else:
-            noise = ("noise_sigma_v is a .noise estimate, because ngspice's devices are silent in transient"
-                     " and it has no periodic noise analysis")
-        fits = (f"line offsets {figures['offset1_v'] * 1e3:.3g} and {figures['offset2_v'] * 1e3:.3g} mV,"
-                f" fit residuals {figures['residual1_v'] * 1e3:.3g} and {figures['residual2_v'] * 1e3:.3g} mV")
-        if not transient:
-            fits = f"cs1 {figures['cs1_f'] * 1e12:.4g} pF, noise held on ci1 {figures['ci_noise_v2']:.4g} V^2, " + fits
-        notes = (
+        notes = [
             f"block parameters at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}, {label} mode",
-            noise,
+            "noise_sigma_v is a .noise estimate, because ngspice's devices are silent in transient"
+            " and it has no periodic noise analysis",
             hysteresis_note(common),
-            fits,
-        )
+            f"cs1 {figures['cs1_f'] * 1e12:.4g} pF, noise held on ci1 {figures['ci_noise_v2']:.4g} V^2,"
+            f" line offsets {figures['offset1_v'] * 1e3:.3g} and {figures['offset2_v'] * 1e3:.3g} mV,"
+            f" fit residuals {figures['residual1_v'] * 1e3:.3g} and {figures['residual2_v'] * 1e3:.3g} mV",
+        ]
+        if dc_input:
+            notes.append(DC_INPUT_NOTE)
         paths[mode] = write_params(os.path.join(folder, f"params_{label}.txt"), values, notes)
     return common, paths

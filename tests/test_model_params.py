@@ -161,9 +161,8 @@ def test_written_file_holds_every_key(tmp_path):
         model_params.write_params(str(tmp_path / "short.txt"), values)
 
 
-def test_transient_set_leaves_out_noise_and_sampler(tmp_path):
+def test_dc_input_leaves_out_the_sampler_alone(tmp_path):
     folder = str(tmp_path)
     assert set(model_params.common_runs(folder)) == {"comparator", "sampler"}
-    assert set(model_params.common_runs(folder, transient=True)) == {"comparator"}
+    assert set(model_params.common_runs(folder, dc_input=True)) == {"comparator"}
     assert set(model_params.mode_runs(0, folder)) == {"ota1", "ota2", "int_coeff", "ota1_noise"}
-    assert set(model_params.mode_runs(1, folder, transient=True)) == {"ota1", "ota2", "int_coeff"}

@@ -7,11 +7,11 @@
 * narrow mode halves that current, so every level below follows it
 xd1tail ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
-* load level, eleven units from eleven
-* its mismatch moves cg1 from vb1_load, which moves the second stage's current and with it cg2
-* one unit fewer than twelve pays for the second ota's copy, whose gates sit on its first-stage outputs
-xp1load vb1_load ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=11 m=11
-xd1load vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=11 m=11
+* load level, eight units from eight
+* its mismatch moves cg1 from vb1_load and the second stage's current, which the copy on o1 follows,
+* so it no longer reaches cg2 and fewer units pay for the copy's current
+xp1load vb1_load ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
+xd1load vb1_load vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=8 m=8
 
 * replica, four units of the second-stage nfet at 10 ua each in wide mode
 xp1rep vb1_rep ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
@@ -21,10 +21,12 @@ xd1rep vb1_rep vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 a
 * the diode's gate sits a resistor drop below its drain, which puts the copy's drain and the diode's
 * drain-source voltage near the second stage's own at vcm. the sink on the gate side is four first-stage
 * load units, so it follows mode, and 18 diode units carry the copy plus the sink
-* the copy's mismatch against the second stage sets cg2's offset from vb1_pload, so it has 16 units
-xn1pl d1pl vb1_rep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=16 m=16
+* the copy's mismatch against the second stage sets cg2's offset from vb1_pload, so it has 16 units,
+* with their gates on o1p and o1n so that the copy follows the second stage's own gate level
+xn1plp d1pl o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=8 m=8
+xn1pln d1pl o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=8 m=8
 xd1pl d1pl vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
-xr1pl d1pl vb1_pload vssa sky130_fd_pr__res_high_po_0p69 l=44 $ about 0.42 v drop, puts the copy and diode at the second stage's drain voltage
+xr1pl d1pl vb1_pload vssa sky130_fd_pr__res_high_po_0p69 l=32 $ about 0.3 v drop near the second stage's drain voltage, shortened to centre cg2 with the copy on o1
 xs1pl vb1_pload vb1_load vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
 
 * tail line decoupling
@@ -40,14 +42,14 @@ xinn o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=1 ad=69.6 as=69.
 xldcp o1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
 xldcn o1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=30 m=30
 
-* second stage, 55 replica units, and its pfet loads, 56 units of the load diode, all on cg2
-* with every load unit under feedback a current error moves cg2 about half as far as with 30 of them,
-* and the extra unit centres cg2 on vb1_pload over the corners and modes. the loads stay two devices
-* because the loop benches read each by name
+* second stage, 55 replica units, and its pfet loads, 56 units of the load diode
+* the extra load unit and a common-mode share above half centre cg2 on vb1_pload over the corners and modes.
+* the fixed share stays off cg2, because with every unit under feedback the integrator's large steps
+* came out about 0.1% short and the narrow mode lost 1 to 2.5 db of peak sndr
 xcsp outp o1p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=55 m=55
 xcsn outn o1n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult=55 m=55
-xpfp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
-xpfn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+xpfp outp vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+xpfn outn vb1_pload vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
 xpcp outp cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
 xpcn outn cg2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
 

@@ -110,12 +110,12 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The fixed loads carried 48% of their share where the netlist said 60%, so cg1 sat 30 to 50 mV above vb1_load and the second stage ran at about 1.5 times the replica.
      - All first-stage loads are under feedback and built from the load diode's unit. The pfet-load diode sits on a resistor level shift, so the copy and the diode see the second stage's drain voltage, and the second-stage loads are counts of its unit.
-     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg1 is within 0.7 mV and cg2 within -5.0 to 4.1 mV in the first OTA and -2.7 to 4.0 mV in the second over the corners and modes (the fresh-clone CI run of 9fcdee3), and cg2 stays within its 10 mV band over the mismatch samples (R21).
+     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg1 is within 0.7 mV and cg2 within -6.7 to 6.8 mV in the first OTA (build/run_lead/F_corners in the lead's work tree) and -2.7 to 4.0 mV in the second (the fresh-clone CI run of 9fcdee3) over the corners and modes, and cg2 stays within its 10 mV band over the mismatch samples (R21).
    * - R21
      - medium
      - One 1.45/0.5 um replica varies 8 to 11% in current at ss_cold, so the 20% band passed or failed an 8-sample run by luck.
      - The replica and its copy are four repeated units each, so each draws its own mismatch. Devices with m also carry mult, because the kit scales the mismatch sigma with mult.
-     - ``make ota-mismatch`` (8 samples at tt, both modes, both OTAs). After the units moved into the OTAs and the copies grew to 16 and 8 units (doc/notes, replicas inside the OTAs), run build/run_r29/mismatch_final: every sample meets the gain, margin and common-mode margin rows, the second-stage current stays within 0.928 to 1.185 of nominal, and cg2 leaves its 10 mV band in 5 of 32 runs (up to 11.9 mV). With every first-OTA pfet load under feedback and the second OTA's copy on its first-stage outputs (doc/notes, cg2's spread over mismatch), cg2 stays within -7.9 to 5.9 mV in all 32 runs and every row is met (run build/run_mm/v2_mm, table in OTA operating points); its standard deviation fell from 6.38 to 3.61 mV and from 5.20 to 3.66 mV, and over a second draw from 7.86 to 4.35 mV and 3.97 to 1.84 mV.
+     - ``make ota-mismatch`` (8 samples at tt, both modes, both OTAs). After the units moved into the OTAs and the copies grew to 16 and 8 units (doc/notes, replicas inside the OTAs), run build/run_r29/mismatch_final: every sample meets the gain, margin and common-mode margin rows, the second-stage current stays within 0.928 to 1.185 of nominal, and cg2 leaves its 10 mV band in 5 of 32 runs (up to 11.9 mV). With each OTA's copy on its own first-stage outputs (doc/notes, cg2's spread over mismatch), cg2 stays within -8.3 to 5.9 mV in all 32 runs and every row is met (runs build/run_lead/G_mm and build/run_mm/v2_mm, table in OTA operating points); its standard deviation fell from 6.38 to 3.94 mV in the first OTA and from 5.20 to 3.66 mV in the second. Every first-OTA pfet load under feedback did as well on this count but cost 1 to 2.5 dB of narrow-mode SNDR and was withdrawn (doc/notes, first OTA's loads under feedback).
    * - R22
      - medium
      - Against the settled step, settle_ns cannot see a static error, and a clipping error is nonlinear, so one step cannot give the model its a1 and b1.
@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - low
      - A bias step during clear moves both integrators' output common modes, and only tt had been run.
      - Clear must outlast the recovery at every corner in both directions of the mode change.
-     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that. With the replica units inside the OTAs and the re-centred compensation, at ss_cold and ff_hot in both directions, clear outlasts the recovery by 289 to 590 ns (run build/run_lead/mode_switch_landed in the lead's work tree, commit e17590d), and start-up takes at most 2.09 us at every corner in the fresh-clone CI run of b0d05ad. With every first-OTA pfet load under feedback and the second OTA's copy on o1, the first integrator's common mode recovers in 298 to 574 ns and clear outlasts it by 325 ns (ff_hot, wide to narrow), 415 ns (ss_cold, wide to narrow), 547 ns (ff_hot, narrow to wide) and 595 ns (ss_cold, narrow to wide); the second integrator's recovers in at most 170 ns (runs build/run_lead/ms_final_ff_hot_n2w and ms_final_ss_cold_w2n in the lead's work tree, build/run_mm/v2_ms_ff_hot_w2n and v2_ms_ss_cold_n2w in the work tree of the change, all on its cells).
+     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that. With the replica units inside the OTAs and the re-centred compensation, at ss_cold and ff_hot in both directions, clear outlasts the recovery by 289 to 590 ns (run build/run_lead/mode_switch_landed in the lead's work tree, commit e17590d), and start-up takes at most 2.09 us at every corner in the fresh-clone CI run of b0d05ad. With each OTA's copy on its first-stage outputs and the first OTA's load level at eight units, the first integrator's common mode recovers in 272 to 550 ns and clear outlasts it by 349 ns (ff_hot, wide to narrow), 451 ns (ss_cold, wide to narrow), 571 ns (ff_hot, narrow to wide) and 621 ns (ss_cold, narrow to wide), and the second integrator's recovers in at most 65 ns (runs build/run_lead/msG_* in the lead's work tree).
    * - R26
      - high
      - A sign-off took 94 minutes on 8 cores, the 24 whole-modulator runs each twice their time before the logic was in the loop.

@@ -36,8 +36,8 @@ The first OTA's input pair is drawn as 24 fingers of 10/1 um a side and the seco
 side. The schematic's single devices of 240 and 40 um sit in other model bins than 10 um
 fingers (the kit's drain current does not scale with width), so the extracted OTA must be
 compared with a schematic whose pair is built from the same fingers. The same holds for the
-level-shift resistors, which are placed as series segments (4 of l = 11 um for the first OTA's
-44 um, 4 of l = 14.5 um for the second's 58 um), so the schematic must carry the segments
+level-shift resistors, which are placed as series segments (4 of l = 8 um for the first OTA's
+32 um, 4 of l = 14.5 um for the second's 58 um), so the schematic must carry the segments
 before LVS.
 
 Device groups
@@ -46,20 +46,20 @@ Device groups
 The replica and load-diode units that each OTA's levels copy are placed with the devices that
 they copy: the tail diode, the load-level pfets and the replica pfets in the tail's rows, the
 load diodes and the level-shift sinks in the first-stage loads' rows, the replica and its copy
-in the second stage's rows (half on each side), and the pfet-load diode beside the tail. The
-second OTA's copy takes its gates from o1p and o1n, four units a side, so each half sits in the
+in the second stage's rows (half on each side), and the pfet-load diode beside the tail. Each
+OTA's copy takes its gates from o1p and o1n, half of its units a side, so each half sits in the
 stage row of its own side and its gate joins that side's o1 strap.
 
 =========== ================================================ ============== ============== ==============
 Group       Contents                                         Rows           First OTA      Second OTA
                                                                             (um)           (um)
 =========== ================================================ ============== ============== ==============
-tail        tail, tail diode (2), load level (11), replica   3 / 2          30.0 x 37.3    20.9 x 18.6
-            (8), all pfet 2/1 units: 81 and 28
+tail        tail, tail diode (2), load level (8), replica    3 / 2          36.4 x 28.0    20.9 x 18.6
+            (8), all pfet 2/1 units: 78 and 28
 pair        pfet_01v8_lvt 10/1 fingers, both sides           2              33.8 x 34.6    8.0 x 34.6
             interleaved in common centroid: 48 and 8
-loads       first-stage loads, load diodes (11), level-shift 3 / 1          51.9 x 17.6    28.7 x 8.8
-            sinks (4), common centroid: 75 and 20 nfet
+loads       first-stage loads, load diodes (8), level-shift  3 / 1          49.3 x 17.6    28.7 x 8.8
+            sinks (4), common centroid: 72 and 20 nfet
             1.5/1 units
 stage_p,    second stage and half of the replica (4) and     3 / 2          19.2 x 26.3    9.8 x 17.5
 stage_n     copy (16 and 8), nfet_01v8_lvt 1.45/0.5: 65 and 19 a
@@ -73,7 +73,7 @@ rz_p, rz_n  nulling resistors, res_high_po_1p41 l = 1.8 um   1              2.8 
             and res_high_po_0p69 l = 5 um
 cmfb1,      CMFB switches, 8 nfet and 8 pfet each            2              14.0 x 14.6    14.0 x 14.6
 cmfb2
-copy_res    level-shift resistor segments                    1              8.4 x 15.6     8.4 x 19.1
+copy_res    level-shift resistor segments                    1              8.4 x 12.6     8.4 x 19.1
 cs1, cr1,   CMFB sense and refresh capacitors, two each      1              17.4, 14.4,    12.4, 10.4,
 cs2, cr2                                                                    21.4, 16.4     15.4, 12.4
                                                                             wide           wide
@@ -91,7 +91,7 @@ groups mirrors about it:
 3. cmfb1, copy_res, loads, cmfb2
 4. cs1, cr1, gate_res, cs2, cr2
 
-The first OTA's cell is 134.7 x 123.0 um and the second's 74.1 x 95.1 um. The Miller
+The first OTA's cell is 134.7 x 122.7 um and the second's 74.1 x 95.1 um. The Miller
 capacitors' bottom plates (metal3) face the nulling resistors, so their capacitance to the
 substrate loads zp and zn, where it forms a pole above 10 GHz with the resistor, and not the
 outputs. The CMFB sense capacitors' bottom plates face cm1 and cm2 for the same reason.
@@ -107,12 +107,12 @@ one group to the centre of the next, 0.4 um wide and with no neighbour counted.
 Net  Connects                                            Metal2  Metal3  Ground   Partner
                                                          (um)    (um)    (fF)     (fF)
 ==== =================================================== ======= ======= ======== ========
-o1   pair drains, loads, stage gates, rz, cmfb1, cs1     282.4   136.3   31.3     4.5
-out  pload drains, stage drains, cc, cmfb2, cs2          274.9   186.4   39.3     none
-tail tail drains, pair sources                           233.3   14.5    21.1     none
+o1   pair drains, loads, stage gates, rz, cmfb1, cs1     277.2   135.1   30.9     4.4
+out  pload drains, stage drains, cc, cmfb2, cs2          274.8   188.3   39.4     none
+tail tail drains, pair sources                           222.6   14.5    20.1     none
 z    rz to cc, with cc's bottom plates                   0       14.1    19.7     none
-cm1  cs1 bottom plates, gate_res, cmfb1                  17.2    38.6    7.8      none
-cm2  cs2 bottom plates, gate_res, cmfb2                  17.2    44.6    9.7      none
+cm1  cs1 bottom plates, gate_res, cmfb1                  17.2    37.3    7.7      none
+cm2  cs2 bottom plates, gate_res, cmfb2                  17.2    43.3    9.6      none
 ==== =================================================== ======= ======= ======== ========
 
 The table is the first OTA's, for each side. The second OTA's figures are:

@@ -34,14 +34,15 @@ tail (PU)                                           60            14
 input pair, each side (pfet_01v8_lvt, l = 1 um)     240 um        40 um
 first-stage loads per side, all common-mode         30 NU         7 NU
 second stage per side                               55 RU         13 RU
-second-stage loads per side, all common-mode       56 PL         13 PL
+second-stage loads per side, fixed and common-mode  26 + 30 PL    0 + 13 PL
 tail diode                                          2 PU          2 PU
-load diode and its mirror                           11 NU, 11 PU  4 NU, 4 PU
+load diode and its mirror                           8 NU, 8 PU    4 NU, 4 PU
 replica and its mirror                              4 RU, 8 PU    4 RU, 8 PU
 copy, pfet-load diode, level-shift sink             16 RU, 18 PL, 8 RU, 10 PL,
                                                     4 NU          4 NU
-copy gates                                          vb1_rep       o1p, o1n (4 each)
-level-shift resistor (res_high_po_0p69)             l = 44 um     l = 58 um
+copy gates                                          o1p, o1n (8   o1p, o1n (4
+                                                    each)         each)
+level-shift resistor (res_high_po_0p69)             l = 32 um     l = 58 um
 Miller capacitor per side (cap_mim_m3_1)            10 x 7 x 7 um 9.5 x 9.5 um
 nulling resistor per side                           1p41, 1.8 um  0p69, 5 um
 =================================================== ============= =============
@@ -56,10 +57,11 @@ with it the second stage's current, by the error over the share under feedback. 
 a level shift: its gate is a resistor drop below its drain, and the resistor's current comes from
 four first-stage load units. The copy's drain and the diode's drain-source voltage then sit near
 the second stage's own at vcm, where a plain diode left the loads 2 to 9% short over the
-corners. Every pfet load of both OTAs is under the second stage's feedback. The first OTA has one
-load unit more than its second stage to centre cg2 on vb1_pload, and the second OTA a longer
-level shift. The second OTA's copy takes its gates from its own first-stage outputs, four units
-on each, so it follows the second stage's gate level, load-level mismatch included.
+corners. The first OTA has one load unit more than its second stage, and more than half of its
+loads under feedback, to centre cg2 on vb1_pload. The second OTA has every load under feedback
+and a longer level shift for the same purpose. Each OTA's copy takes its gates from its own
+first-stage outputs, half of its units on each, so it follows the second stage's gate level,
+load-level mismatch included.
 
 vcmi is the replica level plus a resistor drop (res_high_po_0p69, l = 70 um, 10 uA), less the
 source-gate voltage of a pfet_01v8_lvt diode (32/1 um, 20 uA, body on its source) that runs at
@@ -268,30 +270,32 @@ Mismatch
 
 Every device with m carries mult of the same value, so the kit gives each its own draw with the
 mismatch of its area. ``make ota-mismatch`` runs both loop benches over eight fixed-seed samples
-at tt in both modes. The run below is build/run_mm/v2_mm in the work tree where the last change
-was made (signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8 --at
-mode=0,1 -j 3, on the cells of the present design), printed by tools/ota_tables.py. Each sample
-draws in the order of the devices in the netlist, so a netlist change draws new samples.
+at tt in both modes (signoff sim signoff/quivra.toml ota1_loop ota2_loop --corner tt --samples 8
+--at mode=0,1). The first OTA's rows below are build/run_lead/G_mm in the lead's work tree and
+the second OTA's build/run_mm/v2_mm in the work tree of its change, each on the cells of the
+present design, since neither loop bench contains the other OTA. tools/ota_tables.py printed the
+table. Each sample draws in the order of the devices in the netlist, so a netlist change draws
+new samples.
 
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 ota  mode sample gain dB pm deg cm pm deg i2 ratio margin mV cg1 mV cg2 mV
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
-ota1 0    1      64.8    70.4   96.3      0.945    127       -0.8   0.9
-ota1 0    2      67.1    71.8   93.8      0.974    173       2.8    -7.9
-ota1 0    3      68.3    71.3   100.0     1.020    210       -0.6   2.2
-ota1 0    4      69.3    71.2   97.2      1.008    262       -0.5   -5.0
-ota1 0    5      68.2    72.2   95.5      1.050    211       1.6    -3.7
-ota1 0    6      68.9    69.3   95.2      0.898    240       -0.2   1.7
-ota1 0    7      68.9    71.5   97.7      1.025    240       -0.4   -3.7
-ota1 0    8      67.4    71.5   99.7      1.040    183       -2.0   -1.4
-ota1 1    1      62.8    75.6   94.2      0.895    110       -0.9   2.7
-ota1 1    2      65.3    76.7   91.5      0.961    154       2.6    -5.5
-ota1 1    3      66.8    75.9   96.8      0.968    193       -0.9   4.3
-ota1 1    4      68.0    76.0   93.3      1.027    242       -0.7   -1.7
-ota1 1    5      66.6    76.4   92.3      1.041    191       1.4    -0.6
-ota1 1    6      67.8    74.9   92.2      0.890    223       -0.4   3.9
-ota1 1    7      67.6    76.1   94.3      0.989    222       -0.6   -0.9
-ota1 1    8      65.6    76.2   96.7      1.024    164       -2.1   2.1
+ota1 0    1      65.0    70.1   99.9      0.962    131       -0.4   2.2
+ota1 0    2      67.2    72.0   97.9      0.988    176       3.0    -4.4
+ota1 0    3      68.4    69.7   104.3     1.012    215       -2.0   3.1
+ota1 0    4      69.3    70.6   103.5     1.034    264       -1.1   -8.3
+ota1 0    5      68.3    71.1   97.6      1.056    215       0.7    -1.5
+ota1 0    6      69.0    69.0   101.2     0.894    245       -1.1   -0.9
+ota1 0    7      68.9    70.5   99.6      1.033    242       -1.3   -5.6
+ota1 0    8      67.5    70.4   102.1     1.024    184       -1.9   -0.9
+ota1 1    1      62.7    75.0   98.6      0.912    109       -0.5   4.3
+ota1 1    2      65.2    76.4   96.5      0.974    153       2.8    -2.5
+ota1 1    3      66.8    74.4   102.1     0.959    193       -2.3   5.7
+ota1 1    4      67.9    75.0   100.9     1.048    239       -1.2   -5.6
+ota1 1    5      66.6    75.2   95.6      1.045    190       0.6    1.3
+ota1 1    6      67.8    74.2   99.2      0.888    223       -1.2   1.6
+ota1 1    7      67.5    74.8   99.6      0.990    218       -1.5   -3.1
+ota1 1    8      65.5    74.7   100.2     1.007    161       -1.9   1.7
 ota2 0    1      61.3    65.2   97.5      0.930    95        1.2    1.2
 ota2 0    2      63.8    66.5   97.7      1.089    137       0.8    -5.7
 ota2 0    3      66.3    64.3   100.1     0.895    185       -1.1   -0.8
@@ -311,8 +315,8 @@ ota2 1    8      65.3    64.7   95.7      0.934    159       -0.1   1.8
 ==== ==== ====== ======= ====== ========= ======== ========= ====== ======
 
 Every sample meets the gain, margin and common-mode margin rows (at least 61.3 dB, 62.9 deg and
-91.5 deg). cg2 stays within 8.0 mV of vb_pload in all 32 runs, -7.9 to 4.3 mV in the first OTA
-and -5.8 to 5.9 mV in the second.
+94.8 deg). cg2 stays within 8.3 mV of vb_pload in all 32 runs, -8.3 to 5.7 mV in the first OTA
+and -5.8 to 5.9 mV in the second, and the second-stage current within 0.883 to 1.187 of nominal.
 
 Second-stage control offset over mismatch
 -----------------------------------------
@@ -334,12 +338,12 @@ runs, up to 17.4 mV (build/run_r29/mismatch_move), and with the copies alone rai
 units) in 6 (build/run_r29/mismatch_units). The note Replica and load-diode units inside the OTAs
 gives the figures of each step.
 
-Two changes at no added current then halved the spread (see the note on cg2's spread over
-mismatch). Every pfet load of the first OTA moved under feedback, which halves the cg2 movement
-for a given current error. The second OTA's copy moved onto o1p and o1n, which takes the load
-level out of its cg2. The first OTA's load level went to 11 units to pay for the 2.5 uA that the
-copy on o1 adds, and the second OTA's level shift and nulling resistor were re-centred. Over the
-same seeds the standard deviation of cg2 fell from 6.38 to 3.61 mV in the first OTA and from 5.20
-to 3.66 mV in the second, and over a second set of draws (seed 2) from 7.86 to 4.35 mV and from
-3.97 to 1.84 mV (build/run_mm, base_mm against v2_mm and base_seed2 against v2_seed2, in the work
-tree where the change was made).
+Each OTA's copy then moved onto o1p and o1n, which takes the load level out of cg2 (see the note
+on cg2's spread over mismatch). The copy on o1 adds a little current, so the first OTA's load
+level, which no longer bears on cg2, went down to eight units, and each OTA's level shift was
+re-centred, the second's with its nulling resistor. Over the same seeds the standard deviation
+of cg2 fell from 6.38 to 3.94 mV in the first OTA (build/run_mm/base_mm in the work tree of the
+second OTA's change against build/run_lead/G_mm) and from 5.20 to 3.66 mV in the second
+(build/run_mm/v2_mm). Every pfet load of the first OTA under feedback was tried first and halved
+its spread as well, but cost 1 to 2.5 dB of the narrow mode's peak SNDR (see the note on the
+first OTA's loads under feedback).

@@ -161,9 +161,9 @@ def ota(tail, pair_fingers, loads, load_unit, stage, pload, diodes, cc, cc_units
 
 
 OTAS = {
-    "quivra_ota1": dict(tail=81, pair_fingers=48, loads=75, load_unit=(1.5, 1), stage=65, pload=56, diodes=18,
+    "quivra_ota1": dict(tail=78, pair_fingers=48, loads=72, load_unit=(1.5, 1), stage=65, pload=56, diodes=18,
                         cc=7, cc_units=10, rz=1.8, rz_w=1.41, cs1=6, cr1=4.5, cs2=8, cr2=5.5,
-                        copy_l=11, copy_units=4),
+                        copy_l=8, copy_units=4),
     "quivra_ota2": dict(tail=28, pair_fingers=8, loads=20, load_unit=(1.5, 1), stage=19, pload=13, diodes=10,
                         cc=9.5, cc_units=1, rz=5, rz_w=0.69, cs1=3.5, cr1=2.5, cs2=5, cr2=3.5,
                         copy_l=14.5, copy_units=4),

@@ -17,12 +17,15 @@ Two causes were found.
   current moves while the copy on vb2_rep does not. Over the eight samples cg2 moved by about
   2 mV for each mV of cg1 offset, and cg1 spread by 2.1 mV.
 
-The first OTA's pfet loads are now all on cg2 (the 26 units of xpfp and xpfn moved from vb1_pload,
-so the draws are in the same order as before). On the same samples the spread fell from 6.4 to
-3.6 mV, and the worst sample from -13.8 to -8.0 mV. The nominal offset over the corners and modes
-halved as well, from -8.9 to +7.4 mV (build/run_mm/base_corners) to -5.0 to +4.1 mV
-(build/run_mm/v2_corners). Every first-stage load was already under feedback, and so were the
-second OTA's pfet loads.
+The first OTA's pfet loads were first moved all onto cg2 (the 26 units of xpfp and xpfn from
+vb1_pload, so the draws stayed in the same order). On the same samples the spread fell from 6.4 to
+3.6 mV, and the worst sample from -13.8 to -8.0 mV, and the nominal offset over the corners and
+modes from -8.9 to +7.4 mV (build/run_mm/base_corners) to -5.0 to +4.1 mV (build/run_mm/v2_corners).
+That change cost the narrow mode 1 to 2.5 dB of peak SNDR and was withdrawn (doc/notes, first
+OTA's loads under feedback). The first OTA's copy now sits on o1p and o1n as the second OTA's
+does (below), which on the same samples gives a spread of 3.94 mV and a worst sample of -8.3 mV
+(build/run_lead/G_mm in the lead's work tree), and -6.7 to +6.8 mV over the corners and modes
+with its level-shift resistor at 32 um (build/run_lead/F_corners).
 
 The second OTA's eight copy units now take their gates from the first-stage outputs, four units on
 o1p and four on o1n, so the copy follows the second stage's own gate level and the load level
@@ -31,26 +34,29 @@ the samples are new draws, and on them the spread is 3.7 mV with the worst run a
 (build/run_mm/v2_mm). No current was added to either OTA for these changes, but the copy on o1
 cost current and margin of its own (doc/notes, second OTA's copy on its first-stage outputs).
 
-=============================== =============== ===============
-Mismatch run, tt, both modes    before          after
-=============================== =============== ===============
-runs with cg2 beyond 10 mV      1 of 32         0 of 32
-ota1 cg2 spread, worst          6.38, -13.83 mV 3.61, -7.95 mV
-ota2 cg2 spread, worst          5.20, 8.91 mV   3.66, 5.85 mV
-lowest gain, pm, cm pm          61.0 dB, 64.5,  61.3 dB, 62.9,
-                                91.6 deg        91.5 deg
-folder                          build/run_mm/   build/run_mm/
-                                base_mm         v2_mm
-=============================== =============== ===============
+=============================== =============== =============== ===============
+Mismatch run, tt, both modes    before          loads on cg2    copies on o1
+=============================== =============== =============== ===============
+runs with cg2 beyond 10 mV      1 of 32         0 of 32         0 of 32
+ota1 cg2 spread, worst          6.38, -13.83 mV 3.61, -7.95 mV  3.94, -8.29 mV
+ota2 cg2 spread, worst          5.20, 8.91 mV   3.66, 5.85 mV   3.66, 5.85 mV
+lowest gain, pm, cm pm          61.0 dB, 64.5,  61.3 dB, 62.9,  61.3 dB, 62.9,
+                                91.6 deg        91.5 deg        94.8 deg
+folder                          build/run_mm/   build/run_mm/   build/run_lead/
+                                base_mm         v2_mm           G_mm (ota1),
+                                                                run_mm/v2_mm
+                                                                (ota2)
+=============================== =============== =============== ===============
 
 A second draw of eight samples in both modes (signoff sim with --seed 2) checks that the spread
-fell for more than these seeds. It gives 7.9 mV before and 4.4 mV after in the first OTA, with
+of the loads-on-cg2 change fell for more than these seeds; it was not repeated on the copies on o1. It gives 7.9 mV before and 4.4 mV after in the first OTA, with
 three runs beyond 10 mV before (up to -13.8 mV) and none after, and 4.0 and 1.8 mV in the second
 (build/run_mm/base_seed2, base_seed2_narrow, v2_seed2 and v2_seed2_narrow).
 
-Over the four corners in both modes every loop row holds (build/run_mm/v2_corners). The first
-OTA's margin is unchanged at 63.1 degrees at ff_hot in narrow mode and 73.7 degrees at ss_cold in
-wide mode, and its common-mode margin is 92.4 degrees or more.
+The rest of this note gives the figures of the loads-on-cg2 change. Over the four corners in both
+modes every loop row holds (build/run_mm/v2_corners). The first OTA's margin is unchanged at 63.1
+degrees at ff_hot in narrow mode and 73.7 degrees at ss_cold in wide mode, and its common-mode
+margin is 92.4 degrees or more.
 
 int1_settle settles in 8.47 ns at ss_cold, 8.09 ns at ss_hot, 6.93 ns at ff_hot and 7.19 ns at tt
 (build/run_mm/v2_settle), against 8.61 and 7.91 ns before at ss_cold and ss_hot

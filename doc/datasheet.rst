@@ -30,8 +30,8 @@ inverted sign into the first integrator on phase 2, which places a noise zero at
 the band edge. In narrow mode the same zero would fall outside the band, so the resonator's
 switches are held off. Halving the first OTA's currents in narrow mode is what sets this
 design apart from a single-mode modulator. The slower clock leaves the first integrator twice
-the settling time, and at tt the whole modulator draws 3.00 mW in narrow mode against 4.84 mW
-in wide mode (the fresh-clone CI run of b0d05ad).
+the settling time, and at tt the whole modulator draws 3.00 mW in narrow mode against 4.82 mW
+in wide mode (the fresh-clone CI run of ed10972).
 
 Pins
 ----
@@ -164,7 +164,7 @@ Terminal stress is not met. The largest voltage across any terminal pair in the 
 the reference switches reaches about 1.02 vdd, where nodes inside the sampler dip below vssa
 at the switch's turn-on and turn-off and the reference switch's gate multiplexer rises above
 vddd when the decision moves. The stretch row's 80 dB in narrow mode is reached at ss_cold and
-ss_hot and missed at tt (79.0 dB) and ff_hot (78.0 dB).
+ss_hot and missed at tt (79.7 dB) and ff_hot (78.0 dB) in the fresh-clone CI run of ed10972.
 
 .. include:: results.rst
 

@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The fixed loads carried 48% of their share where the netlist said 60%, so cg1 sat 30 to 50 mV above vb1_load and the second stage ran at about 1.5 times the replica.
      - All first-stage loads are under feedback and built from the load diode's unit. The pfet-load diode sits on a resistor level shift, so the copy and the diode see the second stage's drain voltage, and the second-stage loads are counts of its unit.
-     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg1 is within 0.7 mV and cg2 within -6.7 to 6.8 mV in the first OTA (build/run_lead/F_corners in the lead's work tree) and -2.7 to 4.0 mV in the second (the fresh-clone CI run of 9fcdee3) over the corners and modes, and cg2 stays within its 10 mV band over the mismatch samples (R21).
+     - Both loop benches print cg1_offset_mv and cg2_offset_mv. With the replicas inside the OTAs, cg1 is within 0.7 mV and cg2 within -6.7 to 6.8 mV in the first OTA and -2.7 to 4.0 mV in the second over the corners and modes (the fresh-clone CI run of ed10972), and cg2 stays within its 10 mV band over the mismatch samples (R21).
    * - R21
      - medium
      - One 1.45/0.5 um replica varies 8 to 11% in current at ss_cold, so the 20% band passed or failed an 8-sample run by luck.
@@ -135,12 +135,12 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - low
      - A bias step during clear moves both integrators' output common modes, and only tt had been run.
      - Clear must outlast the recovery at every corner in both directions of the mode change.
-     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that. With the replica units inside the OTAs and the re-centred compensation, at ss_cold and ff_hot in both directions, clear outlasts the recovery by 289 to 590 ns (run build/run_lead/mode_switch_landed in the lead's work tree, commit e17590d), and start-up takes at most 2.09 us at every corner in the fresh-clone CI run of b0d05ad. With each OTA's copy on its first-stage outputs and the first OTA's load level at eight units, the first integrator's common mode recovers in 272 to 550 ns and clear outlasts it by 349 ns (ff_hot, wide to narrow), 451 ns (ss_cold, wide to narrow), 571 ns (ff_hot, narrow to wide) and 621 ns (ss_cold, narrow to wide), and the second integrator's recovers in at most 65 ns (runs build/run_lead/msG_* in the lead's work tree).
+     - ``make mode-switch`` at tt, ss_cold, ss_hot and ff_hot in both directions (doc/notes, mode change while running, and common-mode excursion at a mode change): the recovery takes 13 to 15 clocks, and clear outlasts it by 303 ns at least (ff_hot, wide to narrow). The first stage overshoots 2.1 to 2.5 times its final common-mode step while its load gates follow, and the second stage amplifies that. With the replica units inside the OTAs and the re-centred compensation, at ss_cold and ff_hot in both directions, clear outlasts the recovery by 289 to 590 ns (run build/run_lead/mode_switch_landed in the lead's work tree, commit e17590d), and start-up takes at most 2.09 us at every corner in the fresh-clone CI runs of b0d05ad and ed10972. With each OTA's copy on its first-stage outputs and the first OTA's load level at eight units, the first integrator's common mode recovers in 272 to 550 ns and clear outlasts it by 349 ns (ff_hot, wide to narrow), 451 ns (ss_cold, wide to narrow), 571 ns (ff_hot, narrow to wide) and 621 ns (ss_cold, narrow to wide), and the second integrator's recovers in at most 65 ns (runs build/run_lead/msG_* in the lead's work tree).
    * - R26
      - high
      - A sign-off took 94 minutes on 8 cores, the 24 whole-modulator runs each twice their time before the logic was in the loop.
      - A budget of 30 minutes on 8 cores, met by step counts and block simulations, never by dropping a row, corner, sample or fault.
-     - With an event-driven instance in the circuit ngspice lowers trtol to 1. mod_dc now sets xtrtol to 7, which halves its time points (doc/notes, whole-modulator run time with the event-driven logic). The model and agree benches run their block simulations side by side and the comparator at 100 ps steps. Each bench's run time before and after, and the whole run's, are in doc/signoff_time.rst.
+     - With an event-driven instance in the circuit ngspice lowers trtol to 1. mod_dc now sets xtrtol to 7, which halves its time points (doc/notes, whole-modulator run time with the event-driven logic). The model and agree benches run their block simulations side by side and the comparator at 100 ps steps. Parallel units are one kit device each, the whole-modulator deck integrates with the trapezoidal rule and the agree bench leaves out the sampler at its dc input; the fresh-clone CI run of ed10972 took 35.8 minutes and 266.8 CPU-minutes, against 47.9 and 361.4 on b0d05ad, so the budget is still not met (signoff-time on the pending list). Each bench's run time before and after, and the whole run's, are in doc/signoff_time.rst.
    * - R27
      - high
      - Magic extracts every drawn unit as its own device, which would double each whole-modulator run once the OTAs are drawn.
@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - high
      - The first OTA's margins are thin for a layout's wiring (57.85 deg at ff_hot narrow, 58.7 at ss_cold wide).
      - Floorplan wire estimates in the schematic and the compensation re-centred for at least 58 deg.
-     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). Runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). In the fresh-clone CI run of b0d05ad the first OTA keeps 73.9 deg at ss_cold in wide mode and 63.1 deg at ff_hot in narrow mode, and the second 58.7 deg at ff_hot in wide mode. The extracted check waits for the drawn OTAs.
+     - OTA floorplans: the first OTA's first-stage outputs carry 38 fF each and 7 fF between them, its outputs 41 fF. Cc is ten 7 x 7 um MIM units a side (about 1.03 pF) and Rz a res_high_po_1p41 of 1.8 um (doc/notes, OTA wire estimates and the first OTA's compensation). Runs with these estimates kept 73.4 deg at ss_cold in wide mode and 63.4 deg at ff_hot in narrow mode for the first OTA and 58.3 deg at ff_hot in wide mode for the second (build/run_r28/p24_*, with the 0.5/2 um loads that were later withdrawn). In the fresh-clone CI run of ed10972, with each OTA's copy on its first-stage outputs, the first OTA keeps 73.4 deg at ss_cold in wide mode and 62.4 deg at ff_hot in narrow mode, and the second 57.9 deg at ff_hot in wide mode. The extracted check waits for the drawn OTAs.
    * - R29
      - medium
      - The replica and load-diode units that the OTAs copy sit in quivra_bias, which an OTA layout cannot place beside the devices they copy.

@@ -82,20 +82,20 @@ is the smallest drain-source voltage above the saturation voltage over every OTA
 phases, and the device column names it. cg1 and cg2 are the common-mode control voltages less
 vb_load and vb_pload, and idd is the OTA's own supply current, its bias levels included.
 
-First OTA, from the fresh-clone CI run of commit 9fcdee3 (build/signoff/quivra/spec/ota1_loop
+First OTA, from the fresh-clone CI run of commit ed10972 (build/signoff/quivra/spec/ota1_loop
 and ota2_loop of that clone), printed by tools/ota_tables.py:
 
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    67.9    71.9   1     97.6      123        79         1.062    200       xinn   0.1    -2.2   0.4         0.870
-tt      1    66.3    76.3   1     94.5      234        142        1.021    182       xinn   -0.1   1.5    0.4         1.695
-ss_cold 0    69.9    85.7   1     97.1      141        113        1.020    269       xinn   -0.1   -5.0   0.5         0.832
-ss_cold 1    69.4    73.7   1     93.6      443        292        0.963    267       xinp   -0.4   -2.1   0.4         1.615
-ss_hot  0    68.2    76.2   1     96.7      100        69         1.039    229       xinp   -0.2   -0.8   0.5         0.858
-ss_hot  1    66.4    83.0   1     92.4      202        137        0.995    206       xinp   -0.6   3.7    0.3         1.667
-ff_hot  0    64.6    63.1   1     98.4      118        77         1.088    134       xinp   0.3    1.3    0.4         0.899
-ff_hot  1    62.4    66.8   1     95.2      201        127        1.061    117       xinp   0.2    4.1    0.4         1.755
+tt      0    68.0    71.3   1     100.5     123        79         1.067    204       xinn   0.1    -1.2   0.5         0.866
+tt      1    66.3    75.3   1     98.6      232        141        1.023    180       xinn   -0.1   1.6    0.4         1.682
+ss_cold 0    69.7    85.0   1     99.9      141        113        1.027    255       xinp   -0.1   -6.7   0.5         0.827
+ss_cold 1    69.0    73.4   1     98.0      430        287        0.962    244       xinp   -0.3   -4.5   0.3         1.602
+ss_hot  0    68.3    75.6   1     100.0     100        69         1.041    232       xinp   -0.2   -0.7   0.5         0.851
+ss_hot  1    66.3    82.1   1     97.1      200        136        0.995    203       xinn   -0.6   2.6    0.3         1.650
+ff_hot  0    65.5    62.4   1     101.4     118        77         1.096    151       xinp   0.3    4.1    0.4         0.897
+ff_hot  1    63.0    65.9   1     99.3      201        127        1.066    127       xinp   0.2    6.8    0.5         1.746
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 Second OTA, from the same runs:

@@ -287,3 +287,41 @@ The model bench at tt took 603 CPU-s and 231 s of wall time (model_tt). Its anal
 noise deck, 51 and 28 s for the first OTA's loop, 35 and 25 s for the second's and 44 s for the
 comparator, and each of its ten ngspice runs spent about 8 s more in reading the netlist and the
 kit's models.
+
+Sign-off of ed10972
+-------------------
+
+``time .ci/run`` on a fresh clone of commit ed10972, with an empty HOME and CI=true, took 35.8
+minutes of wall time and 266.8 CPU-minutes (264.4 user, 2.4 system). The modulator's spec check
+took 29.3 minutes and its three faults 6.1 minutes, and the sampler's configuration ran beside
+them. Only documentation edits shared the machine. An earlier run of commit 9fcdee3, with the
+agree bench's model still without noise and the first OTA's loads all under feedback, took 39.4
+minutes and 264.1 CPU-minutes, and other simulations shared the machine during its faults.
+
+Each ngspice log of the ed10972 run (build/signoff/quivra in that clone) was read for its time
+points and analysis time. The analysis times add up to 386 minutes against 267 CPU-minutes.
+
+=================================== ====== ============ ===================
+bench, in the run of ed10972        runs   time points  analysis time, min
+=================================== ====== ============ ===================
+agree, block simulations            40     1,085,520    87.8
+mod_dc                              16     885,183      83.6
+model, block simulations            40     1,278,491    68.6
+agree, whole modulator              8      453,425      58.3
+resonator fault (model x 4)         40     1,278,582    28.3
+sampler                             12     953,183      27.2
+int1_settle                         4      345,578      18.5
+ota1_loop and ota2_loop             16     470,563      9.6
+power fault (mod_dc at tt, wide)    1      54,546       3.6
+=================================== ====== ============ ===================
+
+The 30 minutes and 200 CPU-minutes are not reached. The rows fix 24 whole-modulator transients
+(mod_dc at four corners in both modes and over eight samples, agree at four corners in both
+modes) and the power fault's one, each 4 to 5 CPU-minutes with trapezoidal steps (236 to 298 s
+in the runs above), so about 110 CPU-minutes. The model bench's ten block simulations take about 10 CPU-minutes a corner
+(build/run_time2/model_tt), and the resonator fault repeats them at every corner, so 80
+CPU-minutes. The agree bench repeats five of them for its own corner and mode, and the
+sampler's rows run the sampler bench twelve times in each of the two configurations at the
+20 ps step that its figures need. What remains to cut is in these repeated block simulations,
+which no bench may share with another.
+

@@ -15,8 +15,9 @@ the wrong way.
   and modes spanned -0.8 to +6.1 mV against -9.3 to +6.9 mV before (build/run_mm/base_corners),
   all of it on the positive side of vb2_pload.
 
-The first OTA's load level now has eleven units where it had twelve, which takes 2.5 uA from
-narrow mode and 5 uA from wide mode and moves the first OTA's cg2 by less than 0.1 mV. The second
+The first OTA's load level was cut from twelve units to eleven, which takes 2.5 uA from narrow
+mode and 5 uA from wide mode and moves the first OTA's cg2 by less than 0.1 mV. It has eight now,
+since the first OTA's copy moved onto o1 as well (doc/notes, first OTA's loads under feedback). The second
 OTA's nulling resistor is 5 um long where it was 4.5 um, which gives 57.9 degrees at ff_hot in
 wide mode, and its level-shift resistor 58 um where it was 72.5 um, which puts cg2 within -2.7 to
 +4.0 mV over the corners and modes (build/run_mm/v2_corners). The longer nulling resistor takes

@@ -294,7 +294,9 @@ Sign-off of ed10972
 ``time .ci/run`` on a fresh clone of commit ed10972, with an empty HOME and CI=true, took 35.8
 minutes of wall time and 266.8 CPU-minutes (264.4 user, 2.4 system). The modulator's spec check
 took 29.3 minutes and its three faults 6.1 minutes, and the sampler's configuration ran beside
-them. Only documentation edits shared the machine. An earlier run of commit 9fcdee3, with the
+them. Only documentation edits shared the machine. A fresh-clone run of commit 8d92907, whose
+circuit, benches and code are those of ed10972, gave the same figures digit for digit in 34.8
+minutes and 254.7 CPU-minutes (spec check 27.7 minutes, faults 6.6 minutes). An earlier run of commit 9fcdee3, with the
 agree bench's model still without noise and the first OTA's loads all under feedback, took 39.4
 minutes and 264.1 CPU-minutes, and other simulations shared the machine during its faults.
 

@@ -54,7 +54,7 @@ Every figure in the table is from one run, `.ci/run` on a fresh clone of commit 
 | control_hold_fast | at least 0 ns | 0.0973 | tt | routed netlist in OpenSTA |
 | control_route | at most 0 | 0 | tt | routed netlist in OpenSTA |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit ed10972 with an empty HOME and CI=true (2026-12-24). It ended with SIGNOFF PASS for signoff/sampler.toml and SIGNOFF OPEN for signoff/quivra.toml, whose only failing item is the pending terminal_stress, with all four faults caught. `time .ci/run` gave 35.8 minutes of wall time and 266.8 CPU-minutes (264.4 user, 2.4 system), against 47.9 minutes and 361.4 CPU-minutes on commit b0d05ad, so the 30 minutes and 200 CPU-minutes that CI aims at are not reached (signoff-time on the pending list). The modulator's spec check took 29.3 minutes and its three faults 6.1 minutes, and the sampler's configuration ran beside them. The run is shorter because parallel bias units are one kit device each, the whole-modulator deck integrates with the trapezoidal rule and the agree bench no longer simulates the sampler; doc/signoff_time.rst has each bench's time in this run and the measurements behind each change. Only the documentation edits of this work shared the machine during the run. The block figures behind each row, the corner records that the design review names and the crossings are in doc/corner_records.rst, doc/ota_operating_points.rst and doc/crossings.rst, the first OTA's noise summaries in doc/ota_noise.rst and the OTA floorplans in doc/ota_floorplan.rst, and the datasheet is doc/datasheet.rst; the corner records there come from earlier runs that they name.
+Every figure in the table comes from `.ci/run` on a fresh clone of commit ed10972 with an empty HOME and CI=true (2026-12-24). It ended with SIGNOFF PASS for signoff/sampler.toml and SIGNOFF OPEN for signoff/quivra.toml, whose only failing item is the pending terminal_stress, with all four faults caught. `time .ci/run` gave 35.8 minutes of wall time and 266.8 CPU-minutes (264.4 user, 2.4 system), against 47.9 minutes and 361.4 CPU-minutes on commit b0d05ad, so the 30 minutes and 200 CPU-minutes that CI aims at are not reached (signoff-time on the pending list). The modulator's spec check took 29.3 minutes and its three faults 6.1 minutes, and the sampler's configuration ran beside them. The run is shorter because parallel bias units are one kit device each, the whole-modulator deck integrates with the trapezoidal rule and the agree bench no longer simulates the sampler; doc/signoff_time.rst has each bench's time in this run and the measurements behind each change. Only the documentation edits of this work shared the machine during the run. A second fresh-clone run, of commit 8d92907, which changes only documentation and the pending list, gave every figure of the table digit for digit in 34.8 minutes and 254.7 CPU-minutes (252.4 user, 2.2 system). The block figures behind each row, the corner records that the design review names and the crossings are in doc/corner_records.rst, doc/ota_operating_points.rst and doc/crossings.rst, the first OTA's noise summaries in doc/ota_noise.rst and the OTA floorplans in doc/ota_floorplan.rst, and the datasheet is doc/datasheet.rst; the corner records there come from earlier runs that they name.
 
 `signoff run --release` was not run on ed10972; it was run once on each configuration at 53e5866. The sampler's ended `SIGNOFF PASS sampler: 6 passed; not applicable: lef, rebuilt, goals`. The modulator's ended `SIGNOFF FAIL quivra (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, its only error `out_of_reach of terminal_stress: there is no file doc/notes/clock-driver-overshoot.rst, attempt 1: ...`: signoff reads each of the locked row's three out_of_reach entries as the path of a record file, and the locked entries hold a path followed by words, so the release cannot let the row stand until the lock's entries name record files. Every other pending row is stated in `signoff/pending` with its reason.
 

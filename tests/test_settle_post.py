@@ -9,106 +9,146 @@ from quivra import settle_post
 
 VDD = 1.8
 PERIOD = 1 / 44.8e6
-STEP = 10e-12
+SLOW = PERIOD / 2 + 50e-9
+STEP = 20e-12
+EDGE = 100e-12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-VREFP, VREFN = 1.15, 0.65
-KSTEP = 3
+LN200 = np.log(200)
 
 
-def record(vstep, tau, transfer=1.0, sign=1.0, stopped=True):
-    """A made-up record of the bench: clean phases stopping in ph2 after the step's ph1 (unless
-    told not to), the decision low from cycle KSTEP, and v1 as one exponential of the given time
-    constant towards transfer times the ideal step."""
-    stop = (KSTEP + 2) * PERIOD + 120e-9
-    time = np.arange(0, stop, STEP)
-    cycle = time / PERIOD
-    phase = cycle - np.floor(cycle)
-    held = stopped & (cycle >= KSTEP + 0.5)
-    ph1 = np.where(~held & (phase < 0.48), VDD, 0.0)
-    ph2 = np.where(held | ((phase > 0.5) & (phase < 0.98)), VDD, 0.0)
-    d = np.where(cycle >= KSTEP + 0.05, 0.0, VDD)
+RETURN = -0.007
 
-    start = (KSTEP + 0.5) * PERIOD + 50e-12
-    vin = np.where((cycle > KSTEP - 0.1) & (cycle < KSTEP + 0.6), vstep, 0.5)
-    ideal = 0.5 * (vstep + (VREFP - VREFN))
-    v1 = np.where(time < start, 0.0, sign * transfer * ideal * (1 - np.exp(-(time - start) / tau)))
-    return {"time": time, "v(ph1)": ph1, "v(ph2)": ph2, "v(d)": d,
+
+def clock_starts():
+    """Rise times of clk for cycles -1 to 63: 48 normal clocks, then 16 with a 50 ns ph2."""
+    normal = (np.arange(-1, 48) + 1) * PERIOD
+    slow = normal[-1] + PERIOD + np.arange(16) * SLOW
+    return np.concatenate((normal, slow))
+
+
+def wandering(cycle):
+    return 0.2 * np.sin(1.3 * cycle)
+
+
+def record(taus=(1e-9, 1e-9, 1e-9, 1e-9), gain=1.0, v2=wandering, garble=None):
+    """A made-up record of the bench: v1 holds in ph1 and in ph2 goes exponentially, with the
+    block's time constant, towards its start plus gain times the ideal step plus the resonator's
+    return of v2, which changes at each clock; the ph2t of a normal clock lasts from 0.52 to 0.98
+    of it and a lengthened one 50 ns less 0.4 ns."""
+    starts = clock_starts()
+    stop = starts[-1] + SLOW
+    # every ph2t rise is a point of the record, as the exponential below starts there with a kink
+    rises = [start + (PERIOD * 0.52 if cycle < 48 else PERIOD / 2 + 0.2e-9)
+             for cycle, start in enumerate(starts, start=-1)]
+    time = np.union1d(np.arange(0, stop, STEP), rises)
+    u = np.interp(time, starts, np.arange(-1, 64), left=-1, right=63)
+    u = np.where(time > starts[-1], 63 + (time - starts[-1]) / SLOW, u)
+
+    ph2t = np.zeros_like(time)
+    vin = np.full_like(time, 0.5)
+    dec = np.full_like(time, VDD)
+    v1 = np.zeros_like(time)
+    v2w = np.zeros_like(time)
+    level = 0.0
+    for cycle, start in enumerate(starts, start=-1):
+        width = PERIOD if cycle < 48 else SLOW
+        rise = rises[cycle + 1]
+        fall = start + width - (0.02 * PERIOD if cycle < 48 else 0.2e-9)
+        block, index = divmod(cycle, 16)
+        in_seq = cycle >= 0 and index < 14
+        vstep, decision = settle_post.SEQUENCE[index] if in_seq else (0.5, 1)
+        if garble == cycle:
+            decision = 1 - decision
+        span = (time >= start) & (time < start + width)
+        vin[span] = vstep
+        dec[span] = VDD * decision
+        # 100 ps edges, with their 50% points at rise and fall
+        edge = np.clip((time - rise) / EDGE + 0.5, 0, 1) * np.clip((fall - time) / EDGE + 0.5, 0, 1)
+        ph2t = np.maximum(ph2t, VDD * edge)
+        v2w[span] = v2(cycle)
+        target = level + RETURN * v2(cycle)
+        if in_seq:
+            target += gain * settle_post.ideal_step(*settle_post.SEQUENCE[index])
+        tau = taus[block] if in_seq else 1e-9
+        moving = (time >= rise) & (time < start + width)
+        v1[(time >= start) & (time < rise)] = level
+        v1[moving] = target + (level - target) * np.exp(-(time[moving] - rise) / tau)
+        level = target + (level - target) * np.exp(-(fall - rise) / tau)
+        v1[(time >= fall) & (time < start + width)] = level
+    v1[time < starts[0]] = 0.0
+    return {"time": time, "v(u)": u, "v(ph2t)": ph2t, "v(vin)": vin, "v(d)": dec,
             "v(v1p)": 0.9 + v1 / 2, "v(v1n)": 0.9 - v1 / 2,
-            "v(vinp_s)": 0.9 + vin / 2, "v(vinn_s)": 0.9 - vin / 2,
-            "v(vrefp_s)": np.full_like(time, VREFP), "v(vrefn_s)": np.full_like(time, VREFN)}
-
-
-def records(tau_full=1e-9, tau_half=1e-9, transfer_full=1.0, transfer_half=1.0, sign=1.0):
-    return {"full": record(0.5, tau_full, transfer_full, sign=sign),
-            "half": record(0.0, tau_half, transfer_half, sign=sign)}
+            "v(v2p)": 0.9 + v2w / 2, "v(v2n)": 0.9 - v2w / 2}
 
 
 def test_known_steps_settle_in_ln_200_time_constants():
-    values = settle_post.figures(records(), VDD)
-    assert values["settle_full_ns"] == pytest.approx(np.log(200), rel=0.02)
-    assert values["settle_half_ns"] == pytest.approx(np.log(200), rel=0.02)
-    assert values["transfer_full_pct"] == pytest.approx(0, abs=0.01)
-    assert values["transfer_half_pct"] == pytest.approx(0, abs=0.01)
-    assert values["step_linearity_pct"] == pytest.approx(0, abs=0.01)
+    values = settle_post.figures(record(), VDD)
+    for source in settle_post.SOURCES:
+        assert values[f"settle_{source}_ns"] == pytest.approx(LN200, rel=0.02)
+    assert values["settle_rested_ns"] == pytest.approx(LN200, rel=0.02)
+    assert values["unsettled_steps"] == 0
+    assert values["transfer_pct"] == pytest.approx(0, abs=0.01)
+    assert values["ph2t_ns"] == pytest.approx(0.46 * PERIOD * 1e9, rel=0.01)
+    assert values["resonator_return_per_v"] == pytest.approx(RETURN, rel=0.01)
 
 
-def test_slower_step_sets_the_figure_in_either_order():
-    slow_full = settle_post.figures(records(tau_full=1.5e-9), VDD)
-    slow_half = settle_post.figures(records(tau_half=1.5e-9), VDD)
-    assert slow_full["settle_ns"] == pytest.approx(1.5 * np.log(200), rel=0.02)
-    assert slow_half["settle_ns"] == pytest.approx(1.5 * np.log(200), rel=0.02)
-    assert slow_full["settle_ns"] == slow_full["settle_full_ns"]
-    assert slow_half["settle_ns"] == slow_half["settle_half_ns"]
+def test_each_source_reads_its_own_block_and_the_slowest_sets_the_figure_in_either_order():
+    slow_bench = settle_post.figures(record(taus=(1.5e-9, 1e-9, 1.2e-9, 1e-9)), VDD)
+    assert slow_bench["settle_bench_ns"] == pytest.approx(1.5 * LN200, rel=0.02)
+    assert slow_bench["settle_stiff_ns"] == pytest.approx(LN200, rel=0.02)
+    assert slow_bench["settle_stiff_decoupled_ns"] == pytest.approx(1.2 * LN200, rel=0.02)
+    assert slow_bench["settle_ns"] == slow_bench["settle_bench_ns"]
+    assert slow_bench["worst_block"] == 0
+    slow_stiff = settle_post.figures(record(taus=(1e-9, 1.5e-9, 1.2e-9, 1e-9)), VDD)
+    assert slow_stiff["settle_stiff_ns"] == pytest.approx(1.5 * LN200, rel=0.02)
+    assert slow_stiff["settle_ns"] == slow_stiff["settle_stiff_ns"]
+    assert slow_stiff["worst_block"] == 1
 
 
-def test_half_transfer_and_swapped_sign_show_in_the_transfer_error():
-    half = settle_post.figures(records(transfer_full=0.5), VDD)
-    assert half["transfer_full_pct"] == pytest.approx(-50, abs=0.1)
-    assert half["step_linearity_pct"] == pytest.approx(-50, abs=0.1)
-    swapped = settle_post.figures(records(sign=-1.0), VDD)
-    assert swapped["transfer_full_pct"] == pytest.approx(-200, abs=0.1)
+def test_settled_size_comes_from_the_lengthened_block_not_the_ideal_step():
+    # 2% more than the ideal step in every block: measured against the ideal, every step would
+    # stay 2% away and never settle; against the lengthened block it settles as before
+    values = settle_post.figures(record(gain=1.02), VDD)
+    assert values["settle_stiff_ns"] == pytest.approx(LN200, rel=0.02)
+    assert values["transfer_pct"] == pytest.approx(2.0, rel=0.01)
 
 
-def test_compressed_full_step_shows_in_the_linearity():
-    values = settle_post.figures(records(transfer_full=0.99), VDD)
-    assert values["step_linearity_pct"] == pytest.approx(-1.0, abs=0.02)
+def test_a_step_still_outside_the_band_reads_as_its_whole_phase():
+    # 2.5 ns with a 10.3 ns phase leaves 1.6% of the step at the fall
+    values = settle_post.figures(record(taus=(1e-9, 2.5e-9, 1e-9, 1e-9)), VDD)
+    assert values["unsettled_steps"] == 14
+    assert values["settle_stiff_ns"] == pytest.approx(0.46 * PERIOD * 1e9, rel=0.01)
+    assert values["error_at_ph2_end_pct"] == pytest.approx(100 * np.exp(-0.46 * PERIOD / 2.5e-9), rel=0.03)
 
 
-def test_window_is_the_width_of_the_phase_2_before_the_step():
-    start, end = settle_post.step_window(record(0.5, 1e-9), VDD)
-    assert start == pytest.approx((KSTEP + 0.5) * PERIOD, abs=2 * STEP)
-    assert end - start == pytest.approx(0.48 * PERIOD, abs=2 * STEP)
+def test_a_decision_other_than_the_sequence_fails():
+    with pytest.raises(ValueError, match="decision"):
+        settle_post.figures(record(garble=20), VDD)
 
 
-def test_step_that_has_not_settled_in_the_run_fails():
-    with pytest.raises(ValueError):
-        settle_post.figures(records(tau_full=15e-9), VDD)
+def test_the_resonator_return_is_measured_and_taken_out():
+    # v2 wanders by up to 0.4 V between blocks, which moves a step by up to 2.8 mV
+    values = settle_post.figures(record(), VDD)
+    assert values["resonator_moves_mv"] > 1.0
+    assert values["settle_stiff_ns"] == pytest.approx(LN200, rel=0.02)
 
 
-def test_step_settled_only_after_the_window_fails():
-    # 2.5 ns settles in 13 ns, after the 10.7 ns window but well inside the run
-    with pytest.raises(ValueError, match="end of the window"):
-        settle_post.figures(records(tau_half=2.5e-9), VDD)
+def test_a_v2_that_stays_put_leaves_the_return_unmeasured_and_fails():
+    with pytest.raises(ValueError, match="resonator"):
+        settle_post.figures(record(v2=lambda cycle: 0.1), VDD)
 
 
-def test_phase_2_that_ends_after_the_step_fails():
-    broken = records()
-    broken["full"] = record(0.5, 1e-9, stopped=False)
-    with pytest.raises(ValueError, match="phase 2 of the step ends"):
-        settle_post.figures(broken, VDD)
-
-
-def test_missing_column_fails():
-    broken = records()
-    del broken["half"]["v(vrefn_s)"]
-    with pytest.raises(KeyError):
-        settle_post.figures(broken, VDD)
-
-
-def test_garbled_record_fails_the_run(tmp_path):
-    for name in ("int1_full.txt", "int1_half.txt"):
-        (tmp_path / name).write_text("time v(ph2)\n0 0\n1e-9 garbled\n")
-    result = subprocess.run([sys.executable, "-m", "quivra.settle_post"], cwd=ROOT, capture_output=True,
-                            text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
-    assert result.returncode == 1
+def test_a_missing_record_fails_the_run(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "quivra.settle_post"], env=env, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
     assert "settle_ns" not in result.stdout
+
+
+def test_a_garbled_record_fails_the_run(tmp_path):
+    (tmp_path / settle_post.RECORD).write_text("time v(u)\n0 1 2\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "quivra.settle_post"], env=env, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0

@@ -133,8 +133,9 @@ xint2 v1p v1n v2p v2n d2 d2_b vcm vcmi vrefp vrefn
 * the comparator loads v2 as in the modulator; its decision is not used
 xcomp v2p v2n latch dcomp dcomp_b vddd vssd quivra_comparator
 
+* a 50 ps maximum step reads the settling within 0.06 ns of a 20 ps one at ss_hot, in 56% of the time
 .options method=gear
-.tran 0.02n {tstop}
+.tran 0.05n {tstop}
 
 .control
 set wr_singlescale

@@ -128,21 +128,15 @@ def step_settling(time, wave, rise, fall, size):
     return settling.settle_time(time, wave, rise, fall, TOLERANCE, final=final), left, True
 
 
-def figures(data, vdd):
+def block_steps(data, vdd):
+    """(block, step index, rise, fall, settled size) of every step of blocks 0 to 2, each size
+    moved by the resonator's return for the block's own v2, with the return per volt."""
     time = data["time"]
-    wave = data["v(v1p)"] - data["v(v1n)"]
     v2 = data["v(v2p)"] - data["v(v2n)"]
     found = phases(data, vdd)
     sizes, per_volt = settled_sizes(data, found, vdd)
-
-    values = {}
-    worst = (-1.0, 0, 0)
-    left_worst = 0.0
-    moved_most = 0.0
-    unsettled = 0
-    widths = []
-    for block, source in enumerate(SOURCES):
-        slowest = 0.0
+    steps = []
+    for block in range(len(SOURCES)):
         for index, (vin, decision) in enumerate(SEQUENCE):
             cycle = block * BLOCK + index
             if cycle not in found:
@@ -151,15 +145,31 @@ def figures(data, vdd):
             check_drive(data, rise, vin, decision, vdd, f"block {block}, step {index + 1}")
             size, _, _, v2_stretched = sizes[index]
             moved = per_volt * (np.interp(rise, time, v2) - v2_stretched)
-            settle, left, done = step_settling(time, wave, rise, fall, size + moved)
-            unsettled += not done
-            slowest = max(slowest, settle)
-            if settle > worst[0]:
-                worst = (settle, block, index + 1)
-            left_worst = max(left_worst, abs(left))
-            moved_most = max(moved_most, abs(moved))
-            widths.append(fall - rise)
-        values[f"settle_{source}_ns"] = slowest * 1e9
+            steps.append((block, index, rise, fall, size + moved))
+    return steps, sizes, per_volt
+
+
+def figures(data, vdd):
+    time = data["time"]
+    wave = data["v(v1p)"] - data["v(v1n)"]
+    steps, sizes, per_volt = block_steps(data, vdd)
+
+    values = {f"settle_{source}_ns": 0.0 for source in SOURCES}
+    worst = (-1.0, 0, 0)
+    left_worst = 0.0
+    moved_most = 0.0
+    unsettled = 0
+    widths = []
+    for block, index, rise, fall, size in steps:
+        settle, left, done = step_settling(time, wave, rise, fall, size)
+        name = f"settle_{SOURCES[block]}_ns"
+        values[name] = max(values[name], settle * 1e9)
+        unsettled += not done
+        if settle > worst[0]:
+            worst = (settle, block, index + 1)
+        left_worst = max(left_worst, abs(left))
+        moved_most = max(moved_most, abs(size - sizes[index][0]))
+        widths.append(fall - rise)
 
     # the same steps from a settled start with recovered references, in a normal ph2's width
     width = float(np.median(widths))

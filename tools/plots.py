@@ -161,33 +161,34 @@ def plot_spectrum(folder, label, options):
 
 def plot_settle(folder, label, options):
     corner = need_folder(folder)
-    records = {name: read_record(os.path.join(folder, path)) for name, path in settle_post.RECORDS.items()}
-    vdd = float(np.max(records["full"]["v(ph1)"]))
+    data = read_record(os.path.join(folder, settle_post.RECORD))
+    vdd = float(np.max(data["v(ph2t)"]))
+    steps, _, _ = settle_post.block_steps(data, vdd)
+    time = data["time"]
+    wave = data["v(v1p)"] - data["v(v1n)"]
+    titles = {"bench": "25 ohm with 100 pF", "stiff": "10 ohm", "stiff_decoupled": "10 ohm with 100 pF"}
 
     plt = pyplot()
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6))
-    for axis, name in zip(axes, ("full", "half")):
-        data = records[name]
-        settle, step, ideal = settle_post.step_figures(data, vdd)
-        start, end = settle_post.step_window(data, vdd)
-        wave = data["v(v1p)"] - data["v(v1n)"]
-        final = np.interp(start, data["time"], wave) + step
-
-        time = (data["time"] - start) * 1e9
-        shown = (time > -5) & (time < 40)
-        axis.plot(time[shown], wave[shown], lw=1.0, label="v1, ph2 held")
-        band = settle_post.TOLERANCE * abs(step)
-        axis.axhspan(final - band, final + band, color="0.8", alpha=0.6, lw=0,
-                     label=f"{settle_post.TOLERANCE * 100:.1f}% of the step")
-        axis.axvline((end - start) * 1e9, color="k", ls=":", lw=0.8)
-        axis.axvline(settle * 1e9, color="C2", ls="--", lw=0.8)
-        axis.set_title(f"{name} step: settles in {settle * 1e9:.2f} ns, transfer "
-                       f"{(step - ideal) / ideal * 100:+.3f}%", fontsize=8)
-        axis.set_ylabel("v1 differential (V)")
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
+    for block, axis in enumerate(axes):
+        slowest = 0.0
+        for _, index, rise, fall, size in (step for step in steps if step[0] == block):
+            final = np.interp(rise, time, wave) + size
+            shown = (time >= rise) & (time <= fall)
+            error = (wave[shown] - final) / abs(size) * 100
+            axis.plot((time[shown] - rise) * 1e9, error, lw=0.8, color=f"C{index % 10}")
+            settle, _, _ = settle_post.step_settling(time, wave, rise, fall, size)
+            slowest = max(slowest, settle)
+        band = settle_post.TOLERANCE * 100
+        axis.axhspan(-band, band, color="0.8", alpha=0.6, lw=0)
+        axis.axvline(9, color="k", ls=":", lw=0.8)
+        axis.set_ylim(-3, 3)
+        axis.set_ylabel("error (% of step)")
+        axis.set_title(f"references and vcm from {titles[settle_post.SOURCES[block]]}: "
+                       f"slowest step {slowest * 1e9:.2f} ns", fontsize=8)
         axis.grid(alpha=0.3)
-        axis.legend(loc="lower right", fontsize=7)
-    axes[1].set_xlabel("time from the rise of ph2 (ns); dotted, end of a normal ph2")
-    figure.suptitle(f"First integrator settling, wide mode, {corner}", fontsize=9)
+    axes[-1].set_xlabel("time from the rise of ph2t (ns); grey, 0.5% of the step; dotted, 9 ns")
+    figure.suptitle(f"First integrator settling, 14 steps in wide mode, {corner}", fontsize=9)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     return figure

@@ -6,7 +6,8 @@ alone and from 10 ohm with 100 pF. Block 3 runs the same steps with every ph2 le
 50 ns, and the change of v1 over each of those long phases is the step's settled size. A step
 of blocks 0 to 2 settles towards its own start plus that size, and its settling time is the
 last exit from 0.5% of the step, from the 50% rise of ph2t, within its ph2t. A step still
-outside the band when its ph2t falls reads as the whole phase and is counted as unsettled.
+outside the band when its ph2t begins to fall reads as the whole phase and is counted as
+unsettled.
 
 The resonator returns a charge in proportion to v2 in every ph2, and v2 does not follow the same
 path in every block. Block 3's two idle clocks, with equal input and decision and different v2,
@@ -48,10 +49,12 @@ def ideal_step(vin, decision):
 def phases(data, vdd):
     """{cycle: (rise, fall)} of ph2t, the cycle being the bench's counter u at the rise.
 
-    The last phase of the record may still be high at its end, and then ends there."""
+    A phase starts at the 50% rise and ends where ph2t begins to fall (its 90% point), before
+    the transfer switches' own charge moves v1. The last phase of the record may still be high
+    at its end, and then ends there."""
     time = data["time"]
     rises = bitstream.crossings(time, data["v(ph2t)"], vdd / 2, True)
-    falls = bitstream.crossings(time, data["v(ph2t)"], vdd / 2, False)
+    falls = bitstream.crossings(time, data["v(ph2t)"], 0.9 * vdd, False)
     found = {}
     for rise in rises:
         cycle = int(np.floor(np.interp(rise, time, data["v(u)"])))

@@ -11,7 +11,9 @@ import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-CONFIGURATIONS = (("sampler", "signoff/sampler.limits.toml"), ("quivra", "signoff/quivra.limits.toml"))
+# the locked rows, then the project's own rows in its configuration
+CONFIGURATIONS = (("sampler", ("signoff/sampler.limits.toml",)),
+                  ("quivra", ("signoff/quivra.limits.toml", "signoff/quivra.toml")))
 MODEL_ROWS = ("sndr_narrow", "sndr_wide", "sndr_narrow_stretch")
 LOGIC_ROWS = ("control_bench", "control_reset")
 FLOW_ROWS = ("control_setup_slow", "control_hold_slow", "control_setup_fast", "control_hold_fast", "control_route")
@@ -69,13 +71,15 @@ def read_values(path):
 
 def rows(run):
     lines = []
-    for configuration, limits in CONFIGURATIONS:
+    for configuration, files in CONFIGURATIONS:
         values_path = os.path.join(run, configuration, "spec", "values.csv")
         if not os.path.isfile(values_path):
             raise ResultsError(f"no {values_path}")
         values = read_values(values_path)
-        with open(os.path.join(ROOT, limits), "rb") as handle:
-            specs = tomllib.load(handle).get("spec", [])
+        specs = []
+        for path in files:
+            with open(os.path.join(ROOT, path), "rb") as handle:
+                specs += tomllib.load(handle).get("spec", [])
         for spec in specs:
             found = values.get(spec["name"], [])
             pick = worst(spec, [(where, value) for where, value, _ in found])

@@ -220,7 +220,8 @@ linearize
 set lin_plot = $curplot
 save all
 let mode_on = v(mode)[0] gt supply/2
-let i2_nominal = 275u + 275u*mode_on
+* 55 replica units at 5 ua in narrow mode and 11.7 ua in wide mode
+let i2_nominal = 275u + 366.7u*mode_on
 
 * settled values at the end of the last ph1 and ph2
 let k1 = floor(((ncyc - 1)*tc + tc/2 - 0.6n)/tstep)

@@ -21,15 +21,15 @@ One pin selects between two speeds of the same loop.
 ============ ========== ====== ======== ================================ =================
 Mode pin     Clock      OSR    Band     First integrator                 Resonator
 ============ ========== ====== ======== ================================ =================
-0, narrow    25.6 MHz   128    100 kHz  first OTA at half current        off, Cg discharged
+0, narrow    25.6 MHz   128    100 kHz  first OTA at 3/7 of wide         off, Cg discharged
 1, wide      44.8 MHz   32     700 kHz  first OTA at full current        on, g = 0.0064
 ============ ========== ====== ======== ================================ =================
 
 In wide mode a capacitor Cg (38 fF per side) samples v2 on phase 1 and returns it with
 inverted sign into the first integrator on phase 2, which places a noise zero at about 0.58 of
 the band edge. In narrow mode the same zero would fall outside the band, so the resonator's
-switches are held off. Halving the first OTA's currents in narrow mode is what sets this
-design apart from a single-mode modulator. The slower clock leaves the first integrator twice
+switches are held off. Lowering the first OTA's currents to 3/7 of the wide mode's in narrow
+mode is what sets this design apart from a single-mode modulator. The slower clock leaves the first integrator twice
 the settling time, and at tt the whole modulator draws 3.00 mW in narrow mode against 4.82 mW
 in wide mode (the fresh-clone CI run of ed10972).
 
@@ -40,8 +40,10 @@ Pins
 Pin            Direction Description
 ============== ========= =====================================================================
 vinp, vinn     in        analog input, common mode vcm, 0.25 V per side at full scale
-vrefp, vrefn   in        references, 1.15 V and 0.65 V
-vcm            in        0.9 V, input common mode and output common mode of both OTAs
+vrefp, vrefn   in        references, 1.15 V and 0.65 V, each from at most 10 ohm with or without
+                         100 pF of decoupling, or from 25 ohm with 100 pF
+vcm            in        0.9 V, input common mode and output common mode of both OTAs, from a
+                         source as for the references
 iref           in        10 uA bias current flowing into the pin
 clk            in        25.6 or 44.8 MHz, 50% duty, phase 1 while high and phase 2 while low
 mode           in        1 selects wide (OSR 32), 0 selects narrow (OSR 128), asynchronous
@@ -54,6 +56,9 @@ vddd, vssd     supply    clock generator, comparator, switch drivers, control lo
 
 Operating conditions are 1.71 to 1.89 V and -40 to 85 C. The sign-off corners are tt
 (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C).
+Every bench feeds vrefp, vrefn and vcm through 25 ohm with 100 pF per line. The settling bench
+also feeds them from 10 ohm with and without 100 pF, and the first integrator's settling holds
+under all three.
 
 Timing
 ------

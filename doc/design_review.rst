@@ -161,3 +161,8 @@ The plan was reviewed before any circuit was designed, by hand calculation and b
      - The noise held on Ci1 at ss_cold is 3.7 (narrow) and 7.9 (wide) times its tt value, from the bias block's tail reference chain.
      - Trace the path at ss_cold in both modes and cut it where it lies.
      - The noise deck held both references at vcm, where the nfet switch to vrefn is nearly off at ss_cold, so one plate floated and the tail's common-mode noise turned differential (doc/notes, first OTA noise with the references at vcm). With the references at their own levels the tail reference chain gives 0.1 to 0.3% and the noise at ss_cold falls below tt's. Summaries before and after at every corner are in First OTA noise.
+   * - R31
+     - medium
+     - With the references from 10 ohm, large first-integrator steps at ss_hot in wide mode settle in 10.0 ns, against 9.
+     - Run the steps under stiff sources and raise the first OTA's wide-mode current.
+     - int1_settle, doc/notes, first integrator settling with stiff references.

@@ -8,7 +8,8 @@ of the diode that sets it, so no ratio depends on how the kit's model bins scale
 Identical units in parallel are one kit device with mult equal to m, which gives it the mismatch
 of their whole area, and each such group is drawn as its units.
 Each OTA makes its own tail, load, replica and pfet-load levels from one current that quivra_bias
-sinks from the OTA's tail diode (10 uA in wide mode), so its units sit in the OTA's own cell.
+sinks from the OTA's tail diode, so its units sit in the OTA's own cell. That current is 11.7 uA
+for the first OTA in wide mode and 5 uA in narrow mode, and 10 uA for the second OTA.
 
 Units
 -----
@@ -24,8 +25,9 @@ RU   nfet_01v8_lvt 1.45/0.5   10 uA        replicas, their copies, second stages
 PL   pfet_01v8     5/1        10 uA        pfet-load diodes and second-stage loads
 ==== ============= ========== ============ ==================================================
 
-Narrow mode halves every current of the first OTA, its replica's included. The second OTA
-always runs at full current.
+The currents in the table are the second OTA's. The first OTA's units carry 7/6 of them in wide
+mode and half of them in narrow mode, its replica's included, and the nfet units of quivra_bias
+carry a sixth of iref, 1.67 uA. The second OTA always runs at full current.
 
 =================================================== ============= =============
 Branch                                              First OTA     Second OTA
@@ -113,12 +115,12 @@ ff_hot  0    63.3    60.1   1     97.7      233        138        1.100    140  
 ff_hot  1    63.3    57.9   1     98.7      221        137        1.087    140       xinp   0.0    4.0    0.9         0.525
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
-The i2 ratio is the second stage's current against its nominal value (550 uA per side wide and
+The i2 ratio is the second stage's current against its nominal value (642 uA per side wide and
 275 uA narrow in the first OTA, 130 uA in the second), in the phase farther from 1.
 
 The first OTA's differential slew in wide mode is bounded by twice its tail current over the
-Miller capacitor (2 x 288 uA over about 1.03 pF, 560 V/us at ss_hot) and by twice its second-stage
-current over the ph2 load with the Miller capacitor (2 x 547 uA over about 3.4 pF, 320 V/us).
+Miller capacitor (2 x 350 uA over about 1.03 pF, 680 V/us) and by twice its second-stage current
+over the ph2 load with the Miller capacitor (2 x 642 uA over about 3.4 pF, 380 V/us).
 Both are hand figures from the currents above, not simulations.
 
 Device operating points

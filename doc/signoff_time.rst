@@ -327,3 +327,15 @@ sampler's rows run the sampler bench twelve times in each of the two configurati
 20 ps step that its figures need. What remains to cut is in these repeated block simulations,
 which no bench may share with another.
 
+
+First integrator settling over a sequence
+-----------------------------------------
+
+int1_settle now runs one transient a corner of about 2.7 us: 30 clocks of start-up and clear,
+three blocks of 16 clocks on the normal clock, one under each reference source, and a block of
+16 clocks with 50 ns phases for the settled sizes. At ss_hot with three runs side by side it took
+947 s with a 20 ps maximum step, 529 s with 50 ps and 385 s with 100 ps (build/signoff/t02, t05
+and t10.sim.int1_settle in the lead's work tree). The worst settling read 10.602, 10.605 and
+10.603 ns with the end of a phase at ph2t's 50% fall, and 7.857, 7.919 and 7.952 ns with 25 ohm
+and 100 pF. The deck takes 50 ps, so the bench costs about 35 CPU-minutes over the four
+corners, against 18.5 for the two single steps that it replaces.

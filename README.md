@@ -1,6 +1,6 @@
 # Quivra
 
-Quivra is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 1.8 V devices. It is the baseband converter of a multistandard receiver. The narrow mode runs at OSR 128 in 100 kHz from a 25.6 MHz clock with the first integrator's bias lowered to half. The wide mode runs at OSR 32 in 700 kHz from a 44.8 MHz clock and adds a resonator. Full scale is 0.5 V differential, set by the bench references vrefp = 1.15 V and vrefn = 0.65 V around vcm = 0.9 V.
+Quivra is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 1.8 V devices. It is the baseband converter of a multistandard receiver. The narrow mode runs at OSR 128 in 100 kHz from a 25.6 MHz clock with the first integrator's bias lowered to 3/7 of the wide mode's. The wide mode runs at OSR 32 in 700 kHz from a 44.8 MHz clock and adds a resonator. Full scale is 0.5 V differential, set by the bench references vrefp = 1.15 V and vrefn = 0.65 V around vcm = 0.9 V.
 
 ```
             +-----------------+      +-----------------+

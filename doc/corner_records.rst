@@ -47,28 +47,34 @@ The decision is valid within 1.87 ns of the rising clk, inside the 2 ns budget, 
 valid for the half period before the falling clk on which the output register takes it.
 The crossings in doc/crossings.rst shorten the fastest delay to 0.90 ns.
 
-First integrator settling (R4, R18, R22)
-----------------------------------------
+First integrator settling (R4, R18, R22, R31)
+---------------------------------------------
 
-int1_settle in wide mode at the four corners, from the sign-off run of commit a4a096a
-(``signoff run signoff/quivra.toml``, folders build/signoff/quivra/spec/int1_settle). Each
-step's settling time is taken to 0.5% of its settled value from a run with a long ph2, and
-the transfer error against Cs1/Ci1 times the sampled input less the DAC level.
+int1_settle in wide mode at the four corners, from the fresh-clone CI run of commit 6687849
+(folders build/signoff/quivra/spec/int1_settle of that clone). Each block of 14 steps of 0.25 V
+and 0.5 V of both signs, from v1 at 0, plus or minus 0.25 V and plus or minus 0.5 V, runs once
+under each source of the references and vcm. Each step's settling is taken to 0.5% of its settled
+size from the block with 50 ns phases. The rested column is the same steps in that block, from a
+settled start with recovered references, and the error column the largest error left where ph2t
+begins to fall.
 
-======== ========= ========= =============== =============== ==========
-Corner   Full, ns  Half, ns  Full transfer   Half transfer   Full less
-                                                             twice half
-======== ========= ========= =============== =============== ==========
-tt       6.37      7.73      +3.44%          +3.14%          +0.29%
-ss_cold  6.15      7.62      +3.67%          +4.00%          -0.32%
-ss_hot   7.93      6.35      +2.98%          +2.65%          +0.32%
-ff_hot   8.45      8.22      +3.90%          +3.58%          +0.30%
-======== ========= ========= =============== =============== ==========
+======== ============== ========== ================ ========== ============ ==========
+Corner   25 ohm, 100 pF 10 ohm, ns 10 ohm, 100 pF   Rested, ns Error at end Transfer
+         ns                        ns
+======== ============== ========== ================ ========== ============ ==========
+tt       7.54           7.27       7.02             7.02       0.24%        +4.10%
+ss_cold  8.71           6.98       6.19             6.20       0.28%        +3.38%
+ss_hot   8.79           8.77       8.33             8.36       0.31%        +3.68%
+ff_hot   7.63           6.89       6.75             6.72       0.24%        +4.89%
+======== ============== ========== ================ ========== ============ ==========
 
-Every step settles within the specification's 9 ns, the slowest at ff_hot with 0.55 ns to
-spare. The transfer is 2.7 to 4.0% high because the extracted sampler has 57 fF between the
-plates of each 1.5 pF Cs1 unit beside the MIM device, which the schematic Ci1 does not carry
-since it is not drawn. The model takes the measured transfer as its a1 and b1.
+Every step settles within the specification's 9 ns under every source, the slowest at ss_hot
+with 0.21 ns to spare. With 25 ohm and 100 pF the slowest steps are the half steps with zero
+input, which take the whole DAC charge, because that line recovers with a 2.5 ns time constant.
+The transfer column is the largest excess of a settled step, less the resonator's return, over
+Cs1/Ci1 times the sampled input less the DAC level. It is 3.4 to 4.9% high because the extracted sampler has 57 fF between the plates of
+each 1.5 pF Cs1 unit beside the MIM device, which the schematic Ci1 does not carry since it is
+not drawn. The model takes the measured transfer as its a1 and b1.
 
 Second-stage current (R5, R16)
 ------------------------------

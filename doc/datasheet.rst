@@ -30,8 +30,8 @@ inverted sign into the first integrator on phase 2, which places a noise zero at
 the band edge. In narrow mode the same zero would fall outside the band, so the resonator's
 switches are held off. Lowering the first OTA's currents to 3/7 of the wide mode's in narrow
 mode is what sets this design apart from a single-mode modulator. The slower clock leaves the first integrator twice
-the settling time, and at tt the whole modulator draws 3.00 mW in narrow mode against 4.82 mW
-in wide mode (the fresh-clone CI run of ed10972).
+the settling time, and at tt the whole modulator draws 3.01 mW in narrow mode against 5.32 mW
+in wide mode (the fresh-clone CI run of 6687849).
 
 Pins
 ----
@@ -169,7 +169,7 @@ Terminal stress is not met. The largest voltage across any terminal pair in the 
 the reference switches reaches about 1.02 vdd, where nodes inside the sampler dip below vssa
 at the switch's turn-on and turn-off and the reference switch's gate multiplexer rises above
 vddd when the decision moves. The stretch row's 80 dB in narrow mode is reached at ss_cold and
-ss_hot and missed at tt (79.7 dB) and ff_hot (78.0 dB) in the fresh-clone CI run of ed10972.
+ss_hot and missed at tt (79.8 dB) and ff_hot (78.4 dB) in the fresh-clone CI run of 6687849.
 
 .. include:: results.rst
 
@@ -189,10 +189,11 @@ narrow-mode peak in that run.
 
 The model's output spectrum at each mode's peak level at the same corner.
 
-.. image:: plots/int1_settle_ff_hot.png
+.. image:: plots/int1_settle_ss_hot.png
 
-The first integrator's output in wide mode at ff_hot, the corner with the longest settling,
-for the full and the half step, against the settled step of a run with a long phase 2.
+The first integrator's settling error in wide mode at ss_hot, the corner with the longest
+settling, for 14 steps of 0.25 V and 0.5 V of both signs under each reference source, against
+each step's settled size from a run with 50 ns phases (the fresh-clone CI run of 6687849).
 
 .. image:: plots/mod_dc_tt_wide.png
 

@@ -84,20 +84,20 @@ is the smallest drain-source voltage above the saturation voltage over every OTA
 phases, and the device column names it. cg1 and cg2 are the common-mode control voltages less
 vb_load and vb_pload, and idd is the OTA's own supply current, its bias levels included.
 
-First OTA, from the fresh-clone CI run of commit ed10972 (build/signoff/quivra/spec/ota1_loop
+First OTA, from the fresh-clone CI run of commit 6687849 (build/signoff/quivra/spec/ota1_loop
 and ota2_loop of that clone), printed by tools/ota_tables.py:
 
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    68.0    71.3   1     100.5     123        79         1.067    204       xinn   0.1    -1.2   0.5         0.866
-tt      1    66.3    75.3   1     98.6      232        141        1.023    180       xinn   -0.1   1.6    0.4         1.682
-ss_cold 0    69.7    85.0   1     99.9      141        113        1.027    255       xinp   -0.1   -6.7   0.5         0.827
-ss_cold 1    69.0    73.4   1     98.0      430        287        0.962    244       xinp   -0.3   -4.5   0.3         1.602
-ss_hot  0    68.3    75.6   1     100.0     100        69         1.041    232       xinp   -0.2   -0.7   0.5         0.851
-ss_hot  1    66.3    82.1   1     97.1      200        136        0.995    203       xinn   -0.6   2.6    0.3         1.650
-ff_hot  0    65.5    62.4   1     101.4     118        77         1.096    151       xinp   0.3    4.1    0.4         0.897
-ff_hot  1    63.0    65.9   1     99.3      201        127        1.066    127       xinp   0.2    6.8    0.5         1.746
+tt      0    68.1    71.3   1     100.5     124        79         1.074    206       xinp   0.1    -1.1   0.5         0.872
+tt      1    65.7    74.5   1     97.9      277        164        1.020    176       xinn   -0.2   2.6    0.4         1.959
+ss_cold 0    69.7    85.0   1     100.0     141        113        1.027    253       xinp   -0.1   -6.7   0.5         0.828
+ss_cold 1    68.7    57.2   1     97.3      561        395        0.954    239       xinn   -0.4   -3.6   0.3         1.854
+ss_hot  0    68.3    75.7   1     99.9      101        70         1.049    234       xinp   -0.2   -0.7   0.5         0.858
+ss_hot  1    65.6    80.5   1     95.9      251        164        0.994    196       xinp   -0.7   3.9    0.3         1.926
+ff_hot  0    65.7    62.5   1     101.4     119        78         1.109    155       xinp   0.3    4.1    0.4         0.908
+ff_hot  1    62.2    66.2   1     98.6      230        144        1.068    121       xinp   0.1    8.1    0.6         2.042
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 Second OTA, from the same runs:
@@ -105,14 +105,14 @@ Second OTA, from the same runs:
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 corner  mode gain dB pm deg phase cm pm deg fc ph1 MHz fc ph2 MHz i2 ratio margin mV device cg1 mV cg2 mV op match mV idd mA
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
-tt      0    65.4    65.5   2     98.0      267        144        1.050    170       xinn   -0.2   1.5    0.4         0.508
-tt      1    65.8    64.7   1     98.7      249        144        1.049    179       xinn   -0.2   1.4    0.5         0.509
-ss_cold 0    67.0    63.7   1     98.4      396        195        1.057    186       xinp   -0.3   -2.7   0.8         0.494
-ss_cold 1    67.8    69.1   1     99.1      349        196        1.038    209       xinp   -0.4   -2.6   1.1         0.491
-ss_hot  0    66.0    69.4   1     96.8      232        120        0.991    206       xinp   -0.7   2.9    0.2         0.496
-ss_hot  1    66.0    69.1   1     97.7      212        120        1.008    209       xinn   -0.7   2.8    0.2         0.496
-ff_hot  0    63.3    60.1   1     97.7      233        138        1.100    140       xinn   -0.1   3.8    0.7         0.527
-ff_hot  1    63.3    57.9   1     98.7      221        137        1.087    140       xinp   0.0    4.0    0.9         0.525
+tt      0    65.5    65.5   2     97.9      269        145        1.056    172       xinn   -0.2   1.6    0.4         0.511
+tt      1    65.8    64.7   1     98.7      251        145        1.055    181       xinn   -0.2   1.4    0.5         0.512
+ss_cold 0    67.0    63.7   1     98.4      396        195        1.057    185       xinp   -0.3   -2.7   0.8         0.494
+ss_cold 1    67.8    69.1   1     99.1      349        196        1.037    209       xinp   -0.4   -2.6   1.2         0.491
+ss_hot  0    66.0    69.3   1     96.7      234        121        1.014    208       xinn   -0.7   3.0    0.2         0.499
+ss_hot  1    66.1    69.1   1     97.6      214        121        1.015    211       xinp   -0.7   2.9    0.2         0.500
+ff_hot  0    63.4    60.0   1     97.6      235        139        1.112    144       xinn   -0.1   3.8    0.7         0.532
+ff_hot  1    63.4    57.9   1     98.6      223        138        1.098    144       xinp   -0.0   4.1    0.9         0.530
 ======= ==== ======= ====== ===== ========= ========== ========== ======== ========= ====== ====== ====== =========== ======
 
 The i2 ratio is the second stage's current against its nominal value (642 uA per side wide and

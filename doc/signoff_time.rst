@@ -339,3 +339,29 @@ and t10.sim.int1_settle in the lead's work tree). The worst settling read 10.602
 10.603 ns with the end of a phase at ph2t's 50% fall, and 7.857, 7.919 and 7.952 ns with 25 ohm
 and 100 pF. The deck takes 50 ps, so the bench costs about 35 CPU-minutes over the four
 corners, against 18.5 for the two single steps that it replaces.
+
+Sign-off of 6687849
+-------------------
+
+``time .ci/run`` on a fresh clone of commit 6687849, with an empty HOME and CI=true, took 67.3
+minutes and 503.5 CPU-minutes (500.2 user, 3.3 system). The modulator's spec check took 3371 s
+and its faults 616 s. Each ngspice log of the run (build/signoff/quivra in that clone) was read
+for its time points and analysis time, which add up to 744 minutes against 503.5 CPU-minutes,
+because the agree bench's runs share the machine four times over.
+
+=================================== ====== ============ ===================
+bench, in the run of 6687849        runs   time points  analysis time, min
+=================================== ====== ============ ===================
+agree, whole modulator and blocks   48     1,539,303    289.8
+mod_dc                              16     885,768      155.3
+model, block simulations            40     1,278,568    138.6
+sampler                             12     953,183      53.7
+resonator fault (model x 4)         40     1,278,654    47.9
+int1_settle                         4      266,363      36.4
+ota1_loop and ota2_loop             16     470,649      15.6
+power fault (mod_dc at tt, wide)    1      54,590       6.4
+=================================== ====== ============ ===================
+
+mod_dc, the model's block simulations and the sampler took the same time points as in the run
+of ed10972 to within 0.1%, and 1.7 to 2.0 times its analysis time, so the cores of this session's
+machine are slower than those of the earlier one. The new settling bench is the only added cost.

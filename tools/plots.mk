@@ -5,7 +5,7 @@ PLOTS_DIR ?= doc/plots
 PLOTS_WORK ?= build/plots
 SNDR_CORNER ?= tt
 SPECTRUM_CORNER ?= tt
-SETTLE_CORNER ?= tt
+SETTLE_CORNER ?= ss_hot
 MOD_DC_CORNER ?= tt
 
 # signoff names a mode's folder mode_0 or mode_0.0
